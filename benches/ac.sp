@@ -1,0 +1,158 @@
+Integrator OTA open-loop response with a DC servo, latch transients and noise
+.param vcm_ratio=0.5 ibias_ua=0.5
+
+* supplies; the reference current has its own source so that both are counted
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vss vss 0 0
+vref vref 0 dc {vdd} pwl(0 0 10u {vdd})
+iref vref ibias {ibias_ua*1u}
+vcm vcm 0 dc {vdd*vcm_ratio} pwl(0 0 10u {vdd*vcm_ratio})
+
+* differential and common-mode drive
+vd vd 0 dc 0 ac 1
+vc vc 0 dc 0 ac 0
+edp sp vcm vd 0 0.5
+edn sn vcm vd 0 -0.5
+ecp dp sp vc 0 1
+ecn dn sn vc 0 1
+
+* DC servo: each output to the opposite input through a large inductor, with
+* the drive fed through a large capacitor. The transients short the inductors
+* and open the capacitors, which leaves resistive feedback of gain -1.
+cfa dp ip 1
+cfb dn in 1
+lsa ka kb 1e6
+lsb kc kd 1e6
+rfa kb in 1meg
+rfb kd ip 1meg
+ria ip vcm 1meg
+rib in vcm 1meg
+vka outp ka dc 0 pulse(0 0.05 100u 1u 1u 20u 1)
+vkb outn kc dc 0 pulse(0 -0.05 100u 1u 1u 20u 1)
+
+* input currents are read through these
+vsa ip inp 0
+vsb in inn 0
+
+cla outp 0 {cload}
+clb outn 0 {cload}
+
+xdut vdd vss inp inn outp outn vcm ibias integrator_ota
+
+.control
+set num_threads=1
+
+* operating point
+op
+set vdd_v = "$&v(vdd)"
+let x = -(i(vdd) + i(vref)) * 1e6
+set idd = "$&x"
+let x = max(abs(i(vsa)), abs(i(vsb))) * 1e9
+set input_current = "$&x"
+set ibias_pin = "$&v(ibias)"
+let x = ((v(xdut.n1a) + v(xdut.n1b)) / 2 - v(vcm)) * 1e3
+set cm1_error = "$&x"
+let x = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+set cm2_error = "$&x"
+
+* differential response, and each stage on its own through n1a and n1b
+ac dec 20 1 100meg
+let a = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let stage1 = real((v(xdut.n1a) - v(xdut.n1b)) / (v(inp) - v(inn)))
+let stage2 = real((v(outp) - v(outn)) / (v(xdut.n1a) - v(xdut.n1b)))
+let phase = 180 / pi * cph(a)
+meas ac m_gain find vdb(a) at=1
+meas ac m_stage1 find stage1 at=1
+meas ac m_stage2 find stage2 at=1
+meas ac m_gain_1k find vm(a) at=1k
+set gain = "$&m_gain"
+set stage1 = "$&m_stage1"
+set stage2 = "$&m_stage2"
+set gain_1k = "$&m_gain_1k"
+set ugf = 0
+set pm = 0
+meas ac m_ugf when vdb(a)=0
+meas ac m_phase find phase when vdb(a)=0
+if length(m_ugf) > 0
+  let x = m_ugf / 1e3
+  set ugf = "$&x"
+  let x = 180 + m_phase
+  set pm = "$&x"
+end
+
+* common-mode input to differential output
+alter vd acmag=0
+alter vc acmag=1
+ac lin 1 1k 1k
+let x = mag((v(outp) - v(outn)) / ((v(inp) + v(inn)) / 2))
+set cm_gain_1k = "$&x"
+
+* input-referred differential noise
+alter vd acmag=1
+alter vc acmag=0
+noise v(outp, outn) vd lin 1 1k 1k
+let x = inoise_spectrum * 1e9
+set noise = "$&x"
+
+* start-up, then kicks of both signs through resistive feedback
+alter @lsa[inductance] = 1e-6
+alter @lsb[inductance] = 1e-6
+alter @cfa[capacitance] = 1e-18
+alter @cfb[capacitance] = 1e-18
+tran 0.5u 200u
+let d = v(outp) - v(outn)
+meas tran m_start find d at=95u
+meas tran m_plus find d at=200u
+set start = "$&m_start"
+set plus = "$&m_plus"
+alter @vka[pulse] = [ 0 -0.05 100u 1u 1u 20u 1 ]
+alter @vkb[pulse] = [ 0 0.05 100u 1u 1u 20u 1 ]
+tran 0.5u 200u
+let d = v(outp) - v(outn)
+meas tran m_minus find d at=200u
+set minus = "$&m_minus"
+
+* a stage latches when its own DC gain changes sign, when start-up rails the
+* outputs, or when the two kicks leave them on opposite sides
+set latched = 0
+if $stage1 > 0
+  echo "latched: stage 1 has DC gain $stage1, of the wrong sign"
+  set latched = 1
+end
+if $stage2 > 0
+  echo "latched: stage 2 has DC gain $stage2, of the wrong sign"
+  set latched = 1
+end
+if abs($start) > 0.4 * $vdd_v
+  echo "latched: start-up leaves the outputs $start V apart"
+  set latched = 1
+end
+if $plus * $minus < 0 & abs($plus - $minus) > 0.1 * $vdd_v
+  echo "latched: the kicks leave the outputs $plus V and $minus V apart"
+  set latched = 1
+end
+if $latched > 0
+  echo "latched: no stable small-signal gain, so gain_db is printed as 0"
+  set gain = 0
+end
+
+let x = db($gain_1k / ($cm_gain_1k + 1e-30))
+set cmrr = "$&x"
+echo "gain_db = $gain"
+echo "ugf_khz = $ugf"
+echo "pm_deg = $pm"
+echo "idd_ua = $idd"
+echo "latched = $latched"
+echo "noise_1k_nv = $noise"
+echo "cmrr_1k_db = $cmrr"
+echo "stage1_gain = $stage1"
+echo "stage2_gain = $stage2"
+echo "cm1_error_mv = $cm1_error"
+echo "cm2_error_mv = $cm2_error"
+echo "input_current_na = $input_current"
+echo "ibias_pin_v = $ibias_pin"
+echo "startup_v = $start"
+echo "kick_plus_v = $plus"
+echo "kick_minus_v = $minus"
+.endc
+.end

@@ -1,0 +1,42 @@
+# Integrator OTA of the delta-sigma modulator, with its starting sizing
+name integrator_ota
+kit sky130A
+supply {min 0.55 nom 0.6 max 0.65}
+temperatures {-30 27 70}
+sections {tt ss ff sf fs}
+load_pf 5
+ugf_min_khz 200
+pm_min_deg 50
+gain_min_db 50
+current_max_ua 25
+area_max_um2 20000
+beta_target 0.65
+beta_worst_max 0.85
+vcm_ratio 0.5
+ibias_ua 0.5
+finger_width_um 2
+l_min_um 0.35
+# Starting sizing: fingers of 2 um on each device of one half, see doc/design.rst
+sizing {
+    m1  {fingers 32 l 1}
+    m3  {fingers 40 l 4}
+    m7  {fingers 16 l 1}
+    m5  {fingers 16 l 1}
+    m2  {fingers 80 l 1}
+    m4  {fingers 100 l 4}
+    m8  {fingers 40 l 1}
+    m6  {fingers 40 l 1}
+    rc  {w 0.35 l 10}
+    cc  {w 20 l 20 units 1}
+    mb  {fingers 20 l 4}
+    mrp {fingers 1 l 4}
+    mrn {fingers 2 l 4}
+    ms1 {fingers 1 l 4}
+    mr1 {fingers 1 l 4}
+    md1 {fingers 8 l 2}
+    mo1 {fingers 8 l 2}
+    ms2 {fingers 1 l 4}
+    mr2 {fingers 1 l 4}
+    md2 {fingers 8 l 2}
+    mo2 {fingers 8 l 2}
+}

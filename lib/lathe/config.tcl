@@ -1,0 +1,133 @@
+# Loading and checking a configuration
+
+namespace eval lathe::config {
+    # Entries every configuration must carry, with their kinds
+    variable required {
+        name word
+        kit word
+        supply {min number nom number max number}
+        temperatures numbers
+        sections words
+        load_pf number
+        ugf_min_khz number
+        pm_min_deg number
+        gain_min_db number
+        current_max_ua number
+        area_max_um2 number
+        beta_target number
+        beta_worst_max number
+        vcm_ratio number
+        ibias_ua number
+        finger_width_um number
+        l_min_um number
+        sizing dict
+    }
+}
+
+# Read a configuration file: one Tcl dict, where lines that start with # are comments
+proc lathe::config::load {path} {
+    set text [lathe::read_file $path]
+    set body {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body}]} {
+        lathe::fail [list CONFIG $path] "$path is not a Tcl dict"
+    }
+    set config [dict create {*}$body]
+    dict set config source [file tail [file rootname $path]]
+    lathe::config::check $config $path
+    return $config
+}
+
+proc lathe::config::check {config path} {
+    variable required
+    lathe::config::check_entries $config $required {} $path
+    lathe::model_library [dict get $config kit]
+    dict for {role sizes} [dict get $config sizing] {
+        lathe::config::check_sizing $role $sizes $path
+    }
+    foreach role [lathe::netlist::roles] {
+        if {![dict exists $config sizing $role]} {
+            lathe::fail [list CONFIG $path sizing $role] "$path: sizing has no entry '$role'"
+        }
+    }
+    return $config
+}
+
+proc lathe::config::check_entries {config schema prefix path} {
+    dict for {key kind} $schema {
+        set where [string trim "$prefix $key"]
+        if {![dict exists $config $key]} {
+            lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' is missing"
+        }
+        set value [dict get $config $key]
+        switch -- $kind {
+            number {
+                if {![string is double -strict $value]} {
+                    lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' is '$value', not a number"
+                }
+            }
+            numbers {
+                if {[llength $value] == 0} {
+                    lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' is empty"
+                }
+                foreach item $value {
+                    if {![string is double -strict $item]} {
+                        lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' holds '$item', not a number"
+                    }
+                }
+            }
+            word {
+                if {[llength $value] != 1 || $value eq ""} {
+                    lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' is '$value', not one word"
+                }
+            }
+            words {
+                if {[llength $value] == 0} {
+                    lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' is empty"
+                }
+            }
+            dict {
+                if {[catch {dict size $value}] || [dict size $value] == 0} {
+                    lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' is not a dict"
+                }
+            }
+            default {
+                if {[catch {dict size $value}]} {
+                    lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' is not a dict"
+                }
+                lathe::config::check_entries $value $kind $where $path
+            }
+        }
+    }
+}
+
+# A device takes fingers and l; a capacitor w, l and units; a resistor w and l
+proc lathe::config::check_sizing {role sizes path} {
+    set kind [lathe::netlist::role_kind $role]
+    switch -- $kind {
+        pfet - nfet { set keys {fingers l} }
+        cap { set keys {w l units} }
+        res { set keys {w l} }
+    }
+    if {[catch {dict size $sizes}]} {
+        lathe::fail [list CONFIG $path sizing $role] "$path: sizing of '$role' is not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $sizes $key]} {
+            lathe::fail [list CONFIG $path sizing $role $key] "$path: sizing of '$role' has no '$key'"
+        }
+        set value [dict get $sizes $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            lathe::fail [list CONFIG $path sizing $role $key] "$path: sizing of '$role' has $key '$value', not a positive number"
+        }
+    }
+    foreach key {fingers units} {
+        if {[dict exists $sizes $key] && ![string is integer -strict [dict get $sizes $key]]} {
+            lathe::fail [list CONFIG $path sizing $role $key] "$path: sizing of '$role' has $key '[dict get $sizes $key]', not a whole number"
+        }
+    }
+}

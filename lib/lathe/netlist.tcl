@@ -1,0 +1,237 @@
+# The netlist step: the integrator OTA and its drawn cells as kit instances
+
+namespace eval lathe::netlist {
+    variable ports {vdd vss inp inn outp outn vcm ibias}
+    variable pair_ports {vdd vss gate well_a well_b drain_a drain_b}
+
+    # Kit subcircuit of each kind
+    variable models {
+        pfet sky130_fd_pr__pfet_01v8_lvt
+        nfet sky130_fd_pr__nfet_01v8_lvt
+        cap sky130_fd_pr__cap_mim_m3_1
+        res sky130_fd_pr__res_xhigh_po
+    }
+
+    # Role, kind, and for each half the instance name and its nodes (d g s b, or
+    # the two plates, or the two ends). A role with one entry has no halves.
+    variable circuit {
+        m1  pfet {M1a {n1a vbp1 vdd inp}   M1b {n1b vbp1 vdd inn}}
+        m3  nfet {M3a {n1a ibias vss vss}  M3b {n1b ibias vss vss}}
+        m7  pfet {M7a {x1a vbp1 vdd vcm}   M7b {x1b vbp1 vdd vcm}}
+        m5  pfet {M5a {n1a vbp1 x1a n1b}   M5b {n1b vbp1 x1b n1a}}
+        m2  pfet {M2a {outp vbp2 vdd n1a}  M2b {outn vbp2 vdd n1b}}
+        m4  nfet {M4a {outp ibias vss vss} M4b {outn ibias vss vss}}
+        m8  pfet {M8a {x2a vbp2 vdd vcm}   M8b {x2b vbp2 vdd vcm}}
+        m6  pfet {M6a {outp vbp2 x2a outn} M6b {outn vbp2 x2b outp}}
+        rc  res  {RCa {n1a cca vss}        RCb {n1b ccb vss}}
+        cc  cap  {CCa {cca outp}           CCb {ccb outn}}
+        mb  nfet {MB {ibias ibias vss vss}}
+        mrp pfet {MRP {vbc vbc vdd vcm}}
+        mrn nfet {MRN {vbc ibias vss vss}}
+        ms1 pfet {MS1a {cm1 vbc vdd n1a}   MS1b {cm1 vbc vdd n1b}}
+        mr1 pfet {MR1a {vbp1 vbc vdd vcm}  MR1b {vbp1 vbc vdd vcm}}
+        md1 nfet {MD1 {cm1 cm1 vss vss}}
+        mo1 nfet {MO1 {vbp1 cm1 vss vss}}
+        ms2 pfet {MS2a {cm2 vbc vdd outp}  MS2b {cm2 vbc vdd outn}}
+        mr2 pfet {MR2a {vbp2 vbc vdd vcm}  MR2b {vbp2 vbc vdd vcm}}
+        md2 nfet {MD2 {cm2 cm2 vss vss}}
+        mo2 nfet {MO2 {vbp2 cm2 vss vss}}
+    }
+
+    # The drawn input pairs: role, gate net, and the nets of the well and drain of each half
+    variable pairs {
+        input_pair_1 {role m1 gate vbp1 well_a inp well_b inn drain_a n1a drain_b n1b}
+        input_pair_2 {role m2 gate vbp2 well_a n1a well_b n1b drain_a outp drain_b outn}
+    }
+
+    # Junction geometry that Magic's generator draws on a 2 um finger
+    variable end_diffusion {area 0.58 perimeter 4.58}
+    variable shared_diffusion {area 0.29 perimeter 2.29}
+}
+
+proc lathe::netlist::roles {} {
+    variable circuit
+    set result {}
+    foreach {role kind halves} $circuit {
+        lappend result $role
+    }
+    return $result
+}
+
+proc lathe::netlist::role_kind {role} {
+    variable circuit
+    foreach {name kind halves} $circuit {
+        if {$name eq $role} {
+            return $kind
+        }
+    }
+    lathe::fail [list CONFIG role $role] "unknown device role '$role'"
+}
+
+proc lathe::netlist::pair_cells {} {
+    variable pairs
+    return [dict keys $pairs]
+}
+
+proc lathe::netlist::number {value} {
+    return [format %.6g $value]
+}
+
+# Instance lines of one drawn transistor of n fingers. Each finger is its own
+# instance, as Magic extracts it, with the diffusion it shares with its neighbours.
+proc lathe::netlist::fingers {name kind nodes fingers l width {first 1}} {
+    variable models
+    variable end_diffusion
+    variable shared_diffusion
+    set model [dict get $models $kind]
+    set lines {}
+    for {set i 1} {$i <= $fingers} {incr i} {
+        set left [expr {$i == 1 ? $end_diffusion : $shared_diffusion}]
+        set right [expr {$i == $fingers ? $end_diffusion : $shared_diffusion}]
+        if {$i % 2} {
+            set source $left
+            set drain $right
+        } else {
+            set source $right
+            set drain $left
+        }
+        set index [expr {$first + $i - 1}]
+        lappend lines [format "X%s_%d %s %s w=%s l=%s nf=1 ad=%s as=%s pd=%s ps=%s" \
+            $name $index [join $nodes] $model [number $width] [number $l] \
+            [dict get $drain area] [dict get $source area] \
+            [dict get $drain perimeter] [dict get $source perimeter]]
+    }
+    return $lines
+}
+
+proc lathe::netlist::check_device {config role} {
+    set sizes [dict get $config sizing $role]
+    set kind [role_kind $role]
+    if {$kind in {pfet nfet}} {
+        set l [dict get $sizes l]
+        if {$l < [dict get $config l_min_um]} {
+            lathe::fail [list CONFIG sizing $role l] "sizing of '$role' has l = $l um, under the minimum of [dict get $config l_min_um] um"
+        }
+    }
+}
+
+# Lines of one input pair: each device in two halves, outer A B B A inner, and
+# a one-finger dummy at each end with every terminal on vdd
+proc lathe::netlist::pair_lines {config role nets} {
+    variable circuit
+    set sizes [dict get $config sizing $role]
+    set fingers [dict get $sizes fingers]
+    if {$fingers % 2} {
+        lathe::fail [list CONFIG sizing $role fingers] "sizing of '$role' has $fingers fingers, which do not split into two halves"
+    }
+    set half [expr {$fingers / 2}]
+    set l [dict get $sizes l]
+    set width [dict get $config finger_width_um]
+    set halves [lindex $circuit [expr {[lsearch -exact $circuit $role] + 2}]]
+    set lines {}
+    set dummy [string toupper $role]D
+    lappend lines {*}[fingers ${dummy}1 pfet [lrepeat 4 [dict get $nets vdd]] 1 $l $width]
+    foreach {name nodes} $halves {
+        set mapped [lmap node $nodes {dict get $nets $node}]
+        lappend lines {*}[fingers $name pfet $mapped $half $l $width 1]
+        lappend lines {*}[fingers $name pfet $mapped $half $l $width [expr {$half + 1}]]
+    }
+    lappend lines {*}[fingers ${dummy}2 pfet [lrepeat 4 [dict get $nets vdd]] 1 $l $width]
+    return $lines
+}
+
+proc lathe::netlist::header {config cell} {
+    return "* $cell written by lathe-body from configuration [dict get $config source]"
+}
+
+# The whole OTA as one subcircuit
+proc lathe::netlist::ota {config} {
+    variable circuit
+    variable ports
+    variable pairs
+    foreach role [roles] {
+        check_device $config $role
+    }
+    set cell [dict get $config name]
+    set lines [list [header $config $cell] ".subckt $cell [join $ports]"]
+    set width [dict get $config finger_width_um]
+    set drawn_pairs [dict create]
+    dict for {pair spec} $pairs {
+        dict set drawn_pairs [dict get $spec role] $pair
+    }
+    foreach {role kind halves} $circuit {
+        set sizes [dict get $config sizing $role]
+        lappend lines "* $role"
+        if {[dict exists $drawn_pairs $role]} {
+            set nets [dict create]
+            foreach node [lsort -unique [concat {*}[dict values $halves]]] {
+                dict set nets $node $node
+            }
+            lappend lines {*}[pair_lines $config $role $nets]
+            continue
+        }
+        foreach {name nodes} $halves {
+            switch -- $kind {
+                pfet - nfet {
+                    lappend lines {*}[fingers $name $kind $nodes \
+                        [dict get $sizes fingers] [dict get $sizes l] $width]
+                }
+                cap {
+                    for {set i 1} {$i <= [dict get $sizes units]} {incr i} {
+                        lappend lines [format "X%s_%d %s %s w=%s l=%s" $name $i \
+                            [join $nodes] [lathe::netlist::model cap] \
+                            [number [dict get $sizes w]] [number [dict get $sizes l]]]
+                    }
+                }
+                res {
+                    lappend lines [format "X%s %s %s w=%s l=%s" $name [join $nodes] \
+                        [lathe::netlist::model res] \
+                        [number [dict get $sizes w]] [number [dict get $sizes l]]]
+                }
+            }
+        }
+    }
+    lappend lines ".ends $cell"
+    return "[join $lines \n]\n"
+}
+
+proc lathe::netlist::model {kind} {
+    variable models
+    return [dict get $models $kind]
+}
+
+# One drawn input pair as its own subcircuit
+proc lathe::netlist::pair {config pair} {
+    variable pairs
+    variable pair_ports
+    if {![dict exists $pairs $pair]} {
+        lathe::fail [list CELL $pair] "no drawn cell '$pair'"
+    }
+    set spec [dict get $pairs $pair]
+    set role [dict get $spec role]
+    check_device $config $role
+    set nets [dict create vdd vdd vss vss]
+    foreach {port net} [dict remove $spec role] {
+        dict set nets $net $port
+    }
+    set lines [list [header $config $pair] ".subckt $pair [join $pair_ports]"]
+    lappend lines {*}[pair_lines $config $role $nets]
+    lappend lines ".ends $pair"
+    return "[join $lines \n]\n"
+}
+
+# Write the OTA and each drawn cell into the build folder
+proc lathe::netlist::write {config build} {
+    set cell [dict get $config name]
+    set folder [file join $build $cell]
+    set written {}
+    set path [file join $folder $cell.spice]
+    lathe::write_file $path [ota $config]
+    lappend written $path
+    foreach pair [pair_cells] {
+        set path [file join $folder $pair.spice]
+        lathe::write_file $path [pair $config $pair]
+        lappend written $path
+    }
+    return $written
+}

@@ -1,0 +1,1 @@
+# Running a bench deck outside signoff, as signoff assembles it
