@@ -21,8 +21,8 @@ ecn dn sn vc 0 1
 * and open the capacitors, which leaves resistive feedback of gain -1.
 cfa dp ip 1
 cfb dn in 1
-lsa ka kb 1e6
-lsb kc kd 1e6
+lsa ka kb 1e9
+lsb kc kd 1e9
 rfa kb in 1meg
 rfb kd ip 1meg
 ria ip vcm 1meg

@@ -18,25 +18,31 @@ finger_width_um 2
 l_min_um 0.35
 # Starting sizing: fingers of 2 um on each device of one half, see doc/design.rst
 sizing {
-    m1  {fingers 32 l 1}
-    m3  {fingers 40 l 4}
-    m7  {fingers 16 l 1}
-    m5  {fingers 16 l 1}
-    m2  {fingers 80 l 1}
-    m4  {fingers 100 l 4}
-    m8  {fingers 40 l 1}
-    m6  {fingers 40 l 1}
-    rc  {w 0.35 l 10}
-    cc  {w 20 l 20 units 1}
+    m1  {fingers 26 l 2}
+    m3  {fingers 30 l 4}
+    m7  {fingers 6 l 2}
+    m5  {fingers 6 l 2}
+    m2  {fingers 56 l 1}
+    m4  {fingers 140 l 4}
+    m8  {fingers 28 l 1}
+    m6  {fingers 28 l 1}
+    rc  {w 0.35 l 25}
+    cc  {w 30 l 30 units 1}
     mb  {fingers 20 l 4}
-    mrp {fingers 1 l 4}
+    mrp {fingers 4 l 4}
     mrn {fingers 2 l 4}
-    ms1 {fingers 1 l 4}
-    mr1 {fingers 1 l 4}
-    md1 {fingers 8 l 2}
-    mo1 {fingers 8 l 2}
-    ms2 {fingers 1 l 4}
-    mr2 {fingers 1 l 4}
-    md2 {fingers 8 l 2}
-    mo2 {fingers 8 l 2}
+    ms1 {fingers 2 l 4}
+    mr1 {fingers 2 l 4}
+    md1 {fingers 4 l 2}
+    mo1 {fingers 4 l 2}
+    mn1 {fingers 8 l 2}
+    mp1 {fingers 2 l 4}
+    cm1 {w 8 l 8 units 1}
+    ms2 {fingers 2 l 4}
+    mr2 {fingers 2 l 4}
+    md2 {fingers 4 l 2}
+    mo2 {fingers 4 l 2}
+    mn2 {fingers 8 l 2}
+    mp2 {fingers 2 l 4}
+    cm2 {w 8 l 8 units 1}
 }
