@@ -24,6 +24,11 @@ namespace eval lathe::config {
     }
 }
 
+# A finite decimal number; Tcl's own test also takes NaN and Inf
+proc lathe::config::is_number {value} {
+    return [regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 # Read a configuration file: one Tcl dict, where lines that start with # are comments
 proc lathe::config::load {path} {
     set text [lathe::read_file $path]
@@ -66,7 +71,7 @@ proc lathe::config::check_entries {config schema prefix path} {
         set value [dict get $config $key]
         switch -- $kind {
             number {
-                if {![string is double -strict $value]} {
+                if {![lathe::config::is_number $value]} {
                     lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' is '$value', not a number"
                 }
             }
@@ -75,7 +80,7 @@ proc lathe::config::check_entries {config schema prefix path} {
                     lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' is empty"
                 }
                 foreach item $value {
-                    if {![string is double -strict $item]} {
+                    if {![lathe::config::is_number $item]} {
                         lathe::fail [list CONFIG $path {*}$where] "$path: entry '$where' holds '$item', not a number"
                     }
                 }
@@ -121,7 +126,7 @@ proc lathe::config::check_sizing {role sizes path} {
             lathe::fail [list CONFIG $path sizing $role $key] "$path: sizing of '$role' has no '$key'"
         }
         set value [dict get $sizes $key]
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![lathe::config::is_number $value] || $value <= 0} {
             lathe::fail [list CONFIG $path sizing $role $key] "$path: sizing of '$role' has $key '$value', not a positive number"
         }
     }

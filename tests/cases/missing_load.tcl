@@ -1,0 +1,2 @@
+# Test case: the shipped configuration without load_pf
+remove {load_pf}

@@ -1,0 +1,2 @@
+# Test case: the shipped configuration with load_pf NaN, which Tcl takes for a double
+load_pf NaN

@@ -1,0 +1,192 @@
+# Tests of the netlist writer
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require lathe
+
+set cases [file join $root tests cases]
+set build [file join $root build]
+set shipped [file join $root configs modulator_integrator.tcl]
+
+# A configuration file as a dict, without its comment lines
+proc entries {path} {
+    set body {}
+    foreach line [split [lathe::read_file $path] \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            append body $line \n
+        }
+    }
+    return [dict create {*}$body]
+}
+
+# A case is the shipped configuration with the entries of tests/cases/NAME.tcl
+# put over it, so that the cases follow the shipped roles. The entry remove
+# lists the paths to take out.
+proc case {name} {
+    global shipped cases build
+    set config [entries $shipped]
+    set change [entries [file join $cases $name.tcl]]
+    if {[dict exists $change remove]} {
+        foreach path [dict get $change remove] {
+            dict unset config {*}$path
+        }
+    }
+    dict for {key value} [dict remove $change remove] {
+        if {$key eq "sizing"} {
+            dict for {role sizes} $value {
+                dict set config sizing $role [dict merge [dict get $config sizing $role] $sizes]
+            }
+        } else {
+            dict set config $key $value
+        }
+    }
+    set path [file join $build tests cases $name.tcl]
+    lathe::write_file $path [join [lmap {key value} $config {list $key $value}] \n]\n
+    return $path
+}
+
+# The error code of writing the netlist of one case, up to the entry it names
+proc refusal {name} {
+    if {![catch {lathe::netlist::ota [lathe::config::load [case $name]]} message options]} {
+        return "written"
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 1] eq "CONFIG"} {
+        set code [lreplace $code 2 2]
+    }
+    return $code
+}
+
+# Instances of a netlist as {name model parameters}
+proc instances {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([*.]|$)} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set first [lsearch -regexp $words =]
+        if {$first < 0} {
+            set first [llength $words]
+        }
+        set parameters {}
+        foreach word [lrange $words $first end] {
+            lassign [split $word =] key value
+            dict set parameters [string tolower $key] $value
+        }
+        lappend result [list [lindex $words 0] [lindex $words $first-1] $parameters]
+    }
+    return $result
+}
+
+# Instances of one of our own subcircuits that carry m=
+proc own_multipliers {texts} {
+    set own {}
+    foreach text $texts {
+        foreach {-> name} [regexp -all -inline -line {^\.subckt\s+(\S+)} $text] {
+            lappend own $name
+        }
+    }
+    set result {}
+    foreach text $texts {
+        foreach instance [instances $text] {
+            lassign $instance name model parameters
+            if {$model in $own && [dict exists $parameters m]} {
+                lappend result $name
+            }
+        }
+    }
+    return $result
+}
+
+proc netlist {} {
+    global shipped build
+    set config [lathe::config::load $shipped]
+    lathe::netlist::write $config $build
+    return [lathe::read_file [file join $build [dict get $config name] [dict get $config name].spice]]
+}
+
+# refused configurations
+test netlist-refuse-1 {a missing top-level entry} -body {
+    refusal missing_load
+} -result {LATHE CONFIG load_pf}
+
+test netlist-refuse-2 {a missing sizing entry} -body {
+    refusal missing_sizing_l
+} -result {LATHE CONFIG sizing m5 l}
+
+test netlist-refuse-3 {a top-level entry that is a word} -body {
+    refusal text_ibias
+} -result {LATHE CONFIG ibias_ua}
+
+test netlist-refuse-4 {a sizing entry that is a word} -body {
+    refusal text_sizing_l
+} -result {LATHE CONFIG sizing m2 l}
+
+test netlist-refuse-5 {a top-level entry of NaN} -body {
+    refusal nan_load
+} -result {LATHE CONFIG load_pf}
+
+test netlist-refuse-6 {a kit that is not installed} -body {
+    refusal nokit
+} -result {LATHE KIT nokit}
+
+# the written netlist
+test netlist-file-1 {the first line names lathe-body and the configuration} -body {
+    lindex [split [netlist] \n] 0
+} -result {* integrator_ota written by lathe-body from configuration modulator_integrator}
+
+test netlist-file-2 {the ports come in the architecture's order} -body {
+    regexp -inline -line {^\.subckt integrator_ota .*$} [netlist]
+} -result {{.subckt integrator_ota vdd vss inp inn outp outn vcm ibias}}
+
+test netlist-file-3 {every instance is a kit device} -body {
+    set instances [instances [netlist]]
+    set foreign {}
+    foreach instance $instances {
+        lassign $instance name model
+        if {![string match X* $name] || ![string match sky130_fd_pr__* $model]} {
+            lappend foreign $name
+        }
+    }
+    list [expr {[llength $instances] > 0}] $foreign
+} -result {1 {}}
+
+test netlist-file-4 {every transistor has L of at least 0.35 um} -body {
+    set transistors 0
+    set short {}
+    foreach instance [instances [netlist]] {
+        lassign $instance name model parameters
+        if {[regexp {__[np]fet_} $model]} {
+            incr transistors
+            if {![dict exists $parameters l]
+                    || ![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} [dict get $parameters l]]
+                    || [dict get $parameters l] < 0.35} {
+                lappend short $name
+            }
+        }
+    }
+    list [expr {$transistors > 0}] $short
+} -result {1 {}}
+
+test netlist-file-5 {no subcircuit of our own carries m=} -body {
+    set config [lathe::config::load $shipped]
+    set texts [lmap path [lathe::netlist::write $config $build] {lathe::read_file $path}]
+    list [expr {[llength $texts] > 1}] [own_multipliers $texts]
+} -result {1 {}}
+
+test netlist-file-6 {the m= scan finds an instance of our own subcircuit with m=} -body {
+    own_multipliers [list [join {
+        ".subckt half a b"
+        "XR1 a b sky130_fd_pr__res_xhigh_po w=0.35 l=10"
+        ".ends half"
+    } \n] [join {
+        "XH1 p q half m=2"
+        "XK1 p q sky130_fd_pr__res_xhigh_po w=0.35 l=10 m=2"
+    } \n]]
+} -result {XH1}
+
+cleanupTests
