@@ -31,9 +31,22 @@ namespace eval lathe::layout {
     variable bar_half 0.2
     variable label_length 0.5
 
+    # End of draw.tcl, which fails Magic on the first error
+    variable closing {
+foreach cell {@CELLS@} {
+    if {[catch {draw_$cell} message]} {
+        puts stderr "Error: $cell: $message"
+        exit 1
+    }
+}
+puts "draw.tcl: drew @CELLS@"
+quit -noprompt
+}
+
     # Procedures of draw.tcl, in um
     variable preamble {
 drc off
+units internal
 snap internal
 
 namespace eval draw {
@@ -50,7 +63,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A cell that is already in memory is drawn afresh, never read from disk
+# The cell is made in memory first, so that load never reads an old .mag
 proc start {cell tracks gates} {
     set draw::tracks $tracks
     set draw::gates $gates
@@ -74,8 +87,11 @@ proc device {name fingers l w x y width height} {
     }
 }
 
+# Metal 1 runs 0.03 um past each via along its wire, so that via.5a holds
+# wherever the cuts fall
 proc via {x net} {
     lassign [dict get $draw::tracks $net] y1 y2
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
@@ -93,13 +109,14 @@ proc finger {name source drain track} {
 proc strap {instance net x1 y1 x2 y2} {
     select cell $instance
     lassign [box values] left bottom right top
+    select clear
     area $x1 $y1 $x2 $y2
-    lassign [box values] x1 y1 x2 y2
-    if {$x1 < $left || $x2 > $right || $y1 < $bottom || $y2 > $top} {
+    lassign [box values] low_x low_y high_x high_y
+    if {$low_x < $left || $high_x > $right || $low_y < $bottom || $high_y > $top} {
         error "the strap of $instance to $net lies outside it"
     }
-    select clear
-    paint via1
+    rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2
+    rect via1 $x1 $y1 $x2 $y2
 }
 
 # Substrate ring: contacts stop short of the corners, where two rows of cuts would crowd
@@ -140,6 +157,10 @@ proc finish {cell} {
 # Coordinates go to Magic on its 5 nm grid
 proc lathe::layout::grid {value} {
     return [format %.3f [expr {round($value * 200) / 200.0}]]
+}
+
+proc lathe::layout::even_grid {value} {
+    return [expr {abs($value * 100 - round($value * 100)) < 1e-6}]
 }
 
 proc lathe::layout::box {x1 y1 x2 y2} {
@@ -186,6 +207,12 @@ proc lathe::layout::plan {config pair} {
     set half [expr {$fingers / 2}]
     set l [dict get $config sizing $role l]
     set w [dict get $config finger_width_um]
+    if {![even_grid $l]} {
+        lathe::fail [list CONFIG sizing $role l] "sizing of '$role' has l = $l um, not a multiple of 10 nm, so the generator cannot centre a finger on the 5 nm grid"
+    }
+    if {![even_grid $w]} {
+        lathe::fail [list CONFIG finger_width_um] "finger_width_um is $w um, not a multiple of 10 nm, so the generator cannot centre a finger on the 5 nm grid"
+    }
     set pitch [expr {$l + $pitch_extra}]
 
     # Heights of the rings, the gate bars and the three tracks over the diffusion
@@ -244,7 +271,7 @@ proc lathe::layout::plan {config pair} {
     }
     set width [expr {$x - $ring_gap + $well_edge + $guard_to_well + $guard_width}]
 
-    # Fingers, each with its source on an even strip so that both ends are sources
+    # Fingers alternate, with their sources on the even strips as in the schematic
     set finger_lines {}
     dict for {place device} $devices {
         set strips [dict get $device strips]
@@ -409,6 +436,7 @@ proc lathe::layout::pair_script {plan} {
 proc lathe::layout::script {config} {
     variable generator
     variable preamble
+    variable closing
     variable guard_width
     set cells [lathe::netlist::pair_cells]
     set text "# [join $cells { and }] written by lathe-body from configuration [dict get $config source]\n"
@@ -416,14 +444,7 @@ proc lathe::layout::script {config} {
     foreach pair $cells {
         append text \n [pair_script [plan $config $pair]] \n
     }
-    append text "\nforeach cell {$cells} {\n"
-    append text "    if {\[catch {draw_\$cell} message\]} {\n"
-    append text "        puts stderr \"Error: \$cell: \$message\"\n"
-    append text "        exit 1\n"
-    append text "    }\n"
-    append text "}\n"
-    append text "puts \"draw.tcl: drew $cells\"\n"
-    append text "quit -noprompt\n"
+    append text [string map [list @CELLS@ $cells] $closing]
     return $text
 }
 

@@ -29,13 +29,13 @@ proc lathe::magic::run {folder script outputs} {
             sh $folder $rc [file tail $script]
     }]
     set text [lathe::read_file $log]
-    if {$status} {
-        lathe::fail [list MAGIC $script] "Magic failed on $script: see $log"
-    }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\M|error parsing|couldn't|can't} $line]} {
-            lathe::fail [list MAGIC $script] "Magic reported '$line' on $script: see $log"
+            lathe::fail [list MAGIC $script] "Magic reported '[string trim $line]' on $script: see $log"
         }
+    }
+    if {$status} {
+        lathe::fail [list MAGIC $script] "Magic failed on $script: see $log"
     }
     foreach file $outputs {
         if {![file exists [file join $folder $file]] || [file size [file join $folder $file]] == 0} {

@@ -1,0 +1,229 @@
+# Tests of the layout and magic steps
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require lathe
+
+set shipped [file join $root configs modulator_integrator.tcl]
+set scratch [file join $root build tests layout]
+
+proc shipped {} {
+    global shipped
+    return [lathe::config::load $shipped]
+}
+
+proc resized {role fingers l} {
+    set config [shipped]
+    dict set config sizing $role fingers $fingers
+    dict set config sizing $role l $l
+    return $config
+}
+
+# The error code of planning one pair, or "planned"
+proc refusal {config pair} {
+    if {![catch {lathe::layout::plan $config $pair} message options]} {
+        return planned
+    }
+    return [dict get $options -errorcode]
+}
+
+# Lines of draw.tcl that call one of its procedures, as lists
+proc calls {text command} {
+    set result {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string is list $line] && [lindex $line 0] eq $command} {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# The body of one pair's procedure in draw.tcl
+proc body {text pair} {
+    set start [string first "proc draw_$pair \{\}" $text]
+    set end [string first "\n\}\n" $text $start]
+    return [string range $text $start $end]
+}
+
+# A stand-in for Magic that runs a shell script in the build folder
+proc fake_magic {name script} {
+    global scratch
+    set bin [file join $scratch $name bin]
+    lathe::write_file [file join $bin magic] "#!/bin/sh\n$script\n"
+    file attributes [file join $bin magic] -permissions 0755
+    return $bin
+}
+
+proc with_path {bin body} {
+    set saved $::env(PATH)
+    set ::env(PATH) $bin:$saved
+    try {
+        uplevel 1 $body
+    } finally {
+        set ::env(PATH) $saved
+    }
+}
+
+proc draw_folder {name} {
+    global scratch
+    set build [file join $scratch $name build]
+    file delete -force $build
+    lathe::write_file [file join $build integrator_ota draw.tcl] "quit -noprompt\n"
+    return $build
+}
+
+test layout-1.1 {the script names every finger of each half as the schematic does} -body {
+    set config [shipped]
+    set text [lathe::layout::script $config]
+    set result {}
+    foreach pair [lathe::netlist::pair_cells] {
+        set schematic [regexp -all -inline -line {^X(\S+)} [lathe::netlist::pair $config $pair]]
+        set schematic [lsort [lmap {-> name} $schematic {set name}]]
+        set drawn [lsort [lmap line [calls [body $text $pair] finger] {lindex $line 1}]]
+        lappend result [expr {$drawn eq $schematic && [llength $drawn] > 0}]
+    }
+    set result
+} -result {1 1}
+
+test layout-1.2 {each half is one generated device of half the fingers at the sizing's l} -body {
+    set config [resized m1 12 0.5]
+    set text [body [lathe::layout::script $config] input_pair_1]
+    lmap line [calls $text device] {lrange $line 1 4}
+} -result {{M1D1 1 0.500 2.000} {M1a_half1 6 0.500 2.000} {M1b_half1 6 0.500 2.000} {M1b_half2 6 0.500 2.000} {M1a_half2 6 0.500 2.000} {M1D2 1 0.500 2.000}}
+
+test layout-1.3 {the halves stand A B B A between two dummies with fingers split in order} -body {
+    set plan [lathe::layout::plan [resized m2 8 1] input_pair_2]
+    set result {}
+    dict for {place device} [dict get $plan devices] {
+        lappend result [dict get $device instance] [dict get $device first]
+    }
+    set result
+} -result {M2D1 1 M2a_half1 1 M2b_half1 1 M2b_half2 5 M2a_half2 5 M2D2 1}
+
+test layout-1.4 {a configuration whose m1 finger count is odd is refused} -body {
+    refusal [resized m1 31 1] input_pair_1
+} -result {LATHE CONFIG sizing m1 fingers}
+
+test layout-1.5 {a length under the minimum or off the 10 nm grid is refused} -body {
+    list [refusal [resized m2 8 0.3] input_pair_2] [refusal [resized m2 8 0.355] input_pair_2]
+} -result {{LATHE CONFIG sizing m2 l} {LATHE CONFIG sizing m2 l}}
+
+test layout-1.6 {fingers too narrow for three tracks are refused} -body {
+    set config [shipped]
+    dict set config finger_width_um 1
+    refusal $config input_pair_1
+} -result {LATHE CONFIG finger_width_um}
+
+test layout-1.7 {neighbouring wells keep nwell.2a apart and the ring clear of them} -body {
+    set plan [lathe::layout::plan [resized m1 10 0.35] input_pair_1]
+    set edge [expr {$lathe::layout::tap_half + $lathe::layout::well_surround}]
+    set devices [dict values [dict get $plan devices]]
+    set gaps {}
+    foreach left [lrange $devices 0 end-1] right [lrange $devices 1 end] {
+        lappend gaps [format %.3f [expr {[dict get $right left] - [dict get $left right] - 2 * $edge}]]
+    }
+    set first [expr {[dict get [lindex $devices 0] left] - $edge - $lathe::layout::guard_width}]
+    list [lsort -unique $gaps] [format %.3f $first]
+} -result {1.270 0.200}
+
+test layout-1.8 {every source and drain strip of a half has its via on the right track} -body {
+    set plan [lathe::layout::plan [shipped] input_pair_1]
+    set strips {}
+    foreach finger [dict get $plan fingers] {
+        lassign $finger name source drain net
+        if {[string match M1?_* $name]} {
+            dict lappend strips [string index $name 2] $net
+        }
+    }
+    list [lsort -unique [dict get $strips a]] [lsort -unique [dict get $strips b]]
+} -result {drain_a drain_b}
+
+test layout-1.9 {each half's ring is strapped to its own well bar} -body {
+    set plan [lathe::layout::plan [shipped] input_pair_1]
+    set result {}
+    foreach strap [dict get $plan straps] {
+        lassign $strap instance net x1 y1 x2 y2
+        lassign [dict get $plan bars $net] left bottom right top
+        lappend result $instance $net [expr {$x1 >= $left && $x2 <= $right && $y1 >= $bottom && $y2 <= $top}]
+    }
+    set result
+} -result {M1a_half1 well_a 1 M1b_half1 well_b 1 M1b_half2 well_b 1 M1a_half2 well_a 1}
+
+test layout-1.10 {ports are labelled in the schematic's order on metal} -body {
+    set text [body [lathe::layout::script [shipped]] input_pair_2]
+    lmap line [calls $text pin] {lrange $line 1 4}
+} -result {{vdd 1 power m2} {vss 2 ground m1} {gate 3 signal m1} {well_a 4 signal m2} {well_b 5 signal m2} {drain_a 6 signal m2} {drain_b 7 signal m2}}
+
+test layout-1.11 {every coordinate in the script lies on the 5 nm grid} -body {
+    set text [lathe::layout::script [resized m2 14 0.37]]
+    set off {}
+    foreach command {device rect finger strap guard pin} {
+        foreach line [calls $text $command] {
+            foreach value [lrange $line 1 end] {
+                if {[string is double -strict $value] && abs($value * 200 - round($value * 200)) > 1e-6} {
+                    lappend off $value
+                }
+            }
+        }
+    }
+    set off
+} -result {}
+
+test layout-1.12 {the layout step writes draw.tcl into the cell's folder} -body {
+    set build [file join $scratch write]
+    file delete -force $build
+    set written [lathe::layout::write [shipped] $build]
+    list [file tail [file dirname [lindex $written 0]]] [file tail [lindex $written 0]] [file exists [lindex $written 0]]
+} -result {integrator_ota draw.tcl 1}
+
+test magic-1.1 {a failed Magic run fails} -body {
+    set build [draw_folder failed]
+    with_path [fake_magic failed {touch input_pair_1.gds input_pair_1.lef input_pair_2.gds input_pair_2.lef; exit 1}] {
+        catch {lathe::magic::draw [shipped] $build} message options
+    }
+    list [lrange [dict get $options -errorcode] 0 1] [string match "Magic failed*" $message]
+} -result {{LATHE MAGIC} 1}
+
+test magic-1.2 {an error line in Magic's log fails} -body {
+    set build [draw_folder error_line]
+    set script {for f in input_pair_1.gds input_pair_1.lef input_pair_2.gds input_pair_2.lef; do echo x > $f; done
+echo 'Error parsing "draw.tcl": invalid command name "paint_box"'}
+    with_path [fake_magic error_line $script] {
+        catch {lathe::magic::draw [shipped] $build} message options
+    }
+    list [lrange [dict get $options -errorcode] 0 1] [string match "Magic reported*paint_box*" $message]
+} -result {{LATHE MAGIC} 1}
+
+test magic-1.3 {a missing output fails, and an old one does not count} -body {
+    set build [draw_folder missing]
+    lathe::write_file [file join $build integrator_ota input_pair_2.lef] "old\n"
+    with_path [fake_magic missing {echo x > input_pair_1.gds; echo x > input_pair_1.lef; echo x > input_pair_2.gds}] {
+        catch {lathe::magic::draw [shipped] $build} message options
+    }
+    set code [dict get $options -errorcode]
+    list [lrange $code 0 1] [lindex $code end] [file exists [file join $build integrator_ota input_pair_2.lef]]
+} -result {{LATHE MAGIC} input_pair_2.lef 0}
+
+test magic-1.4 {the magic step needs draw.tcl} -body {
+    set build [file join $scratch nothing]
+    file delete -force $build
+    catch {lathe::magic::draw [shipped] $build} message options
+    lrange [dict get $options -errorcode] 0 1
+} -result {LATHE FILE}
+
+test magic-2.1 {batch Magic draws both pairs with their pins} -body {
+    set build [file join $scratch real]
+    file delete -force $build
+    set config [resized m2 4 0.35]
+    lathe::layout::write $config $build
+    set written [lathe::magic::draw $config $build]
+    set lef [lathe::read_file [file join $build integrator_ota input_pair_2.lef]]
+    set pins [lmap {-> name} [regexp -all -inline -line {^\s*PIN (\w+)} $lef] {set name}]
+    list [lmap file $written {file tail $file}] $pins
+} -result {{input_pair_1.gds input_pair_1.lef input_pair_2.gds input_pair_2.lef} {vdd vss gate well_a well_b drain_a drain_b}}
+
+cleanupTests
