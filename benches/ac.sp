@@ -18,7 +18,9 @@ ecn dn sn vc 0 1
 
 * DC servo: each output to the opposite input through a large inductor, with
 * the drive fed through a large capacitor. The transients short the inductors
-* and open the capacitors, which leaves resistive feedback of gain -1.
+* and open the capacitors, which leaves resistive feedback of gain -1. The kick
+* sources sit in the feedback paths, and the dividers halve them, so that
+* +-0.1 V on each gives a kick of +-100 mV of differential input.
 cfa dp ip 1
 cfb dn in 1
 lsa ka kb 1e9
@@ -27,12 +29,16 @@ rfa kb in 1meg
 rfb kd ip 1meg
 ria ip vcm 1meg
 rib in vcm 1meg
-vka outp ka dc 0 pulse(0 0.05 100u 1u 1u 20u 1)
-vkb outn kc dc 0 pulse(0 -0.05 100u 1u 1u 20u 1)
+vka outp ka dc 0 pulse(0 -0.1 100u 1u 1u 20u 1)
+vkb outn kc dc 0 pulse(0 0.1 100u 1u 1u 20u 1)
 
 * input currents are read through these
 vsa ip inp 0
 vsb in inn 0
+
+* the simulation temperature, for the headroom of the ibias pin
+btemp celsius 0 v=temper
+rtemp celsius 0 1meg
 
 cla outp 0 {cload}
 clb outn 0 {cload}
@@ -54,6 +60,10 @@ let x = ((v(xdut.n1a) + v(xdut.n1b)) / 2 - v(vcm)) * 1e3
 set cm1_error = "$&x"
 let x = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
 set cm2_error = "$&x"
+let x = max(abs($cm1_error), abs($cm2_error))
+set cm_error = "$&x"
+let x = ($vdd_v - v(ibias) - 4 * boltz * (v(celsius) + 273.15) / echarge) * 1e3
+set ibias_headroom = "$&x"
 
 * differential response, and each stage on its own through n1a and n1b
 ac dec 20 1 100meg
@@ -65,10 +75,13 @@ meas ac m_gain find vdb(a) at=1
 meas ac m_stage1 find stage1 at=1
 meas ac m_stage2 find stage2 at=1
 meas ac m_gain_1k find vm(a) at=1k
+let input_conductance = real((i(vsa) - i(vsb)) / (v(inp) - v(inn))) * 1e9
+meas ac m_input_conductance find input_conductance at=1
 set gain = "$&m_gain"
 set stage1 = "$&m_stage1"
 set stage2 = "$&m_stage2"
 set gain_1k = "$&m_gain_1k"
+set input_conductance = "$&m_input_conductance"
 set ugf = 0
 set pm = 0
 meas ac m_ugf when vdb(a)=0
@@ -101,12 +114,17 @@ alter @cfa[capacitance] = 1e-18
 alter @cfb[capacitance] = 1e-18
 tran 0.5u 200u
 let d = v(outp) - v(outn)
+let cm = (v(outp) + v(outn)) / 2 - v(vcm)
 meas tran m_start find d at=95u
+meas tran m_cm_high max cm from=75u to=95u
+meas tran m_cm_low min cm from=75u to=95u
+let x = max(abs(m_cm_high), abs(m_cm_low)) * 1e3
+set startup_cm_error = "$&x"
 meas tran m_plus find d at=200u
 set start = "$&m_start"
 set plus = "$&m_plus"
-alter @vka[pulse] = [ 0 -0.05 100u 1u 1u 20u 1 ]
-alter @vkb[pulse] = [ 0 0.05 100u 1u 1u 20u 1 ]
+alter @vka[pulse] = [ 0 0.1 100u 1u 1u 20u 1 ]
+alter @vkb[pulse] = [ 0 -0.1 100u 1u 1u 20u 1 ]
 tran 0.5u 200u
 let d = v(outp) - v(outn)
 meas tran m_minus find d at=200u
@@ -136,6 +154,10 @@ if $latched > 0
   set gain = 0
 end
 
+* the common-mode row takes the worse of the operating point and the end of start-up
+let x = max($cm_error, $startup_cm_error)
+set cm_error = "$&x"
+
 let x = db($gain_1k / ($cm_gain_1k + 1e-30))
 set cmrr = "$&x"
 echo "gain_db = $gain"
@@ -149,9 +171,13 @@ echo "stage1_gain = $stage1"
 echo "stage2_gain = $stage2"
 echo "cm1_error_mv = $cm1_error"
 echo "cm2_error_mv = $cm2_error"
+echo "cm_error_mv = $cm_error"
+echo "ibias_headroom_mv = $ibias_headroom"
+echo "input_conductance_ns = $input_conductance"
 echo "input_current_na = $input_current"
 echo "ibias_pin_v = $ibias_pin"
 echo "startup_v = $start"
+echo "startup_cm_error_mv = $startup_cm_error"
 echo "kick_plus_v = $plus"
 echo "kick_minus_v = $minus"
 .endc

@@ -1,0 +1,266 @@
+# The figures of the ac and step benches, each held against a hand calculation
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require lathe
+
+set cases [file join $root tests cases]
+set build [file join $root build tests benches]
+set ac [file join $root benches ac.sp]
+set step [file join $root benches step.sp]
+set pi [expr {acos(-1)}]
+set boltzmann 1.380649e-23
+
+# Every stand-in runs at this point
+set temp 27
+set vdd 0.6
+set cload 5p
+
+# A SPICE number such as 2.5p or 1meg
+proc number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return [expr {double($value)}]
+}
+
+# The .param values of a stand-in or a bench, so that its numbers are written
+# only there
+proc parameters {path} {
+    set result {}
+    foreach line [split [lathe::read_file $path] \n] {
+        if {[regexp {^\s*\.param\s+(.*)$} $line -> assignments]} {
+            foreach {-> name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $assignments] {
+                dict set result $name [number $value]
+            }
+        }
+    }
+    return $result
+}
+
+proc case {name} {
+    global cases
+    return [file join $cases $name.spice]
+}
+
+proc folder {deck name} {
+    global build
+    return [file join $build [file rootname [file tail $deck]]_$name]
+}
+
+proc run {deck name} {
+    global temp vdd cload
+    return [lathe::simulate::bench $deck [list [case $name]] "" $temp $vdd $cload [folder $deck $name]]
+}
+
+proc run_log {deck name} {
+    return [lathe::read_file [file join [folder $deck $name] run.log]]
+}
+
+# Each name, expected value and tolerance that the figures miss
+proc misses {figures expected} {
+    set result {}
+    foreach {name value tolerance} $expected {
+        if {![dict exists $figures $name]} {
+            lappend result "$name is missing"
+        } elseif {abs([dict get $figures $name] - $value) > $tolerance} {
+            lappend result [format "%s = %.6g, expected %.6g within %.3g" \
+                $name [dict get $figures $name] $value $tolerance]
+        }
+    }
+    return $result
+}
+
+# The latch messages of a log, without their figures
+proc latch_messages {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^latched: (stage \d|start-up|the kicks|no stable)} $line -> message]} {
+            lappend result $message
+        }
+    }
+    return $result
+}
+
+# Closed-form figures of the two-pole stand-in with the bench's load. Each
+# stage is a transconductance into a conductance and a capacitance, with a
+# negative gain, so A(f) = A1 A2 / ((1 + jf/p1)(1 + jf/p2)).
+proc two_pole {p} {
+    global pi cload
+    dict with p {}
+    set gain1 [expr {$gm1 / $g1}]
+    set gain2 [expr {$gm2 / $g2}]
+    set pole1 [expr {$g1 / (2 * $pi * $c1)}]
+    set pole2 [expr {$g2 / (2 * $pi * ($c2 + [number $cload]))}]
+    set gain [expr {$gain1 * $gain2}]
+
+    # the bench reads the gain and the real part of each stage at 1 Hz
+    set shape1 [expr {1 + 1 / ($pole1 * $pole1)}]
+    set shape2 [expr {1 + 1 / ($pole2 * $pole2)}]
+    set gain_db [expr {20 * log10($gain / sqrt($shape1 * $shape2))}]
+
+    # |A|^2 = 1 is a quadratic in f^2
+    set a [expr {1 / ($pole1 * $pole1 * $pole2 * $pole2)}]
+    set b [expr {1 / ($pole1 * $pole1) + 1 / ($pole2 * $pole2)}]
+    set c [expr {1 - $gain * $gain}]
+    set ugf [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
+    set pm [expr {180 - (atan($ugf / $pole1) + atan($ugf / $pole2)) * 180 / $pi}]
+
+    return [dict create gain_db $gain_db ugf_khz [expr {$ugf / 1e3}] pm_deg $pm \
+        stage1_gain [expr {-$gain1 / $shape1}] stage2_gain [expr {-$gain2 / $shape2}]]
+}
+
+test ac-gain-two-pole {gain, unity-gain frequency and phase margin of a two-pole stand-in} -body {
+    set hand [two_pole [parameters [case two_pole]]]
+    set figures [run $ac two_pole]
+    misses $figures [list \
+        gain_db [dict get $hand gain_db] 0.02 \
+        ugf_khz [dict get $hand ugf_khz] [expr {0.005 * [dict get $hand ugf_khz]}] \
+        pm_deg [dict get $hand pm_deg] 0.2 \
+        stage1_gain [dict get $hand stage1_gain] [expr {0.001 * abs([dict get $hand stage1_gain])}] \
+        stage2_gain [dict get $hand stage2_gain] [expr {0.001 * abs([dict get $hand stage2_gain])}] \
+        latched 0 0]
+} -result {}
+
+test ac-latched-stage1 {stage 1 of the wrong sign latches and prints no gain} -body {
+    set figures [run $ac stage1_inverted]
+    list [misses $figures {latched 1 0 gain_db 0 0}] [latch_messages [run_log $ac stage1_inverted]]
+} -result {{} {{stage 1} start-up {no stable}}}
+
+test ac-latched-stage2 {stage 2 of the wrong sign latches and prints no gain} -body {
+    set figures [run $ac stage2_inverted]
+    list [misses $figures {latched 1 0 gain_db 0 0}] [latch_messages [run_log $ac stage2_inverted]]
+} -result {{} {{stage 2} start-up {no stable}}}
+
+# Both stages of the wrong sign keep the overall sign, so the servo and the
+# transients see a stable amplifier and only the stage probes catch it.
+test ac-latched-both-stages {both stages of the wrong sign latch, seen stage by stage} -body {
+    set figures [run $ac stages_inverted]
+    list [misses $figures {latched 1 0 gain_db 0 0}] [latch_messages [run_log $ac stages_inverted]]
+} -result {{} {{stage 1} {stage 2} {no stable}}}
+
+test ac-latched-bistable {a stand-in that rails after a kick is caught by the kicks alone} -body {
+    set hand [two_pole [parameters [case bistable]]]
+    set figures [run $ac bistable]
+    list [misses $figures [list latched 1 0 gain_db 0 0 \
+            stage1_gain [dict get $hand stage1_gain] [expr {0.001 * abs([dict get $hand stage1_gain])}] \
+            stage2_gain [dict get $hand stage2_gain] [expr {0.001 * abs([dict get $hand stage2_gain])}]]] \
+        [latch_messages [run_log $ac bistable]]
+} -result {{} {{the kicks} {no stable}}}
+
+# Input noise density in nV/rtHz at 1 kHz of a two-pole stand-in with a
+# resistance in series with each input. Each stage conductance adds its
+# current noise divided by the transconductance in front of it.
+proc input_noise {p resistance} {
+    global pi boltzmann temp
+    dict with p {}
+    set pole1 [expr {$g1 / (2 * $pi * $c1)}]
+    set impedance1 [expr {1 / ($g1 * sqrt(1 + pow(1e3 / $pole1, 2)))}]
+    set total [expr {$resistance + $g1 / ($gm1 * $gm1) + $g2 / pow($gm1 * $impedance1 * $gm2, 2)}]
+    return [expr {sqrt(2 * 4 * $boltzmann * ($temp + 273.15) * $total) * 1e9}]
+}
+
+test ac-noise {input noise of the stage conductances, and of a resistor at each input} -body {
+    set stages [input_noise [parameters [case two_pole]] 0]
+    set p [parameters [case noise]]
+    set resistors [input_noise $p [dict get $p noise_r]]
+    concat [misses [run $ac two_pole] [list noise_1k_nv $stages [expr {0.005 * $stages}]]] \
+        [misses [run $ac noise] [list noise_1k_nv $resistors [expr {0.005 * $resistors}]]]
+} -result {}
+
+# A common-mode input reaches the differential output through the difference
+# of the stage-1 transconductances, and the differential input through their
+# mean, so the ratio is (gm1a + gm1b) / (2 |gm1a - gm1b|) at every frequency.
+test ac-cmrr {common-mode rejection of stage-1 halves of unequal transconductance} -body {
+    set p [parameters [case common_mode]]
+    dict with p {}
+    set hand [expr {20 * log10(($gm1a + $gm1b) / (2 * abs($gm1a - $gm1b)))}]
+    misses [run $ac common_mode] [list cmrr_1k_db $hand 0.05]
+} -result {}
+
+# Each output takes the limited current into its own capacitance and the load,
+# and the two outputs move apart, so the differential slew is twice one side's.
+# The settled output, step A / (1 + A), shows that the feedback factor is one.
+test step-slew {slew of a stand-in with a known current limit} -body {
+    set p [dict merge [parameters [case current_limit]] [parameters $step]]
+    dict with p {}
+    set slew [expr {2 * $current / ($c + [number $cload]) / 1e6}]
+    set final [expr {$step_v * ($gm / $g) / (1 + $gm / $g)}]
+    misses [run $step current_limit] [list slew_v_us $slew [expr {0.005 * $slew}] \
+        step_final_v $final [expr {0.001 * $final}]]
+} -result {}
+
+# The ac bench on the real OTA, with the sum of the branch currents from vdd
+# added right after its operating point
+proc branch_deck {netlist path} {
+    global ac
+    set lines {"let branch_sum = 0"}
+    foreach line [split [lathe::read_file $netlist] \n] {
+        if {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)} \
+                $line -> name drain gate source body model]
+                && $source eq "vdd"} {
+            set device "m.xdut.x[string tolower $name].m[string tolower $model]"
+            lappend lines "let branch_sum = branch_sum + @$device\[id\]"
+        }
+    }
+    lappend lines "let x = (branch_sum - i(vref)) * 1e6" {set branch_sum = "$&x"} \
+        {echo "branch_sum_ua = $branch_sum"}
+
+    set deck [split [lathe::read_file $ac] \n]
+    set op [lsearch -exact $deck op]
+    if {$op < 0} {
+        error "$ac has no op line"
+    }
+    lathe::write_file $path [join [linsert $deck [expr {$op + 1}] {*}$lines] \n]
+    return [expr {[llength $lines] - 4}]
+}
+
+test ac-idd-real {supply current of the real OTA against its branch currents} -body {
+    set config [lathe::config::load [file join $root configs modulator_integrator.tcl]]
+    set netlist [lindex [lathe::netlist::write $config [file join $build netlist]] 0]
+    set deck [file join $build ac_branches.sp]
+    set devices [branch_deck $netlist $deck]
+    set figures [lathe::simulate::bench $deck [list $netlist] tt $temp $vdd $cload \
+        [file join $build ac_branches_real]]
+    set hand [dict get $figures branch_sum_ua]
+    list [expr {$devices > 0}] [misses $figures [list idd_ua $hand [expr {0.001 * $hand}]]]
+} -result {1 {}}
+
+# The runner itself: a run that fails, a figure that is missing and one that
+# is not a number must each fail
+proc control_deck {name body} {
+    global build
+    set path [file join $build $name.sp]
+    lathe::write_file $path "Runner check\nvload load 0 1\nrload load 0 1k\n.control\nop\n$body\n.endc\n.end\n"
+    return $path
+}
+
+test simulate-failed-run {an ngspice error fails the run} -body {
+    lathe::simulate::bench [control_deck failed_run {let x = v(nowhere)
+echo "gain_db = $&x"}] {} "" $temp $vdd $cload [file join $build failed_run]
+} -returnCodes error -match glob -result {ngspice*}
+
+test simulate-missing-figure {a figure that the deck prints but the log lacks fails} -body {
+    lathe::simulate::bench [control_deck missing_figure {if 0
+echo "gain_db = 1"
+end}] {} "" $temp $vdd $cload [file join $build missing_figure]
+} -returnCodes error -match glob -result {*printed no gain_db*}
+
+test simulate-unparsed-figure {a figure that is not a number fails} -body {
+    lathe::simulate::bench [control_deck unparsed_figure {echo "gain_db = 54dB"}] \
+        {} "" $temp $vdd $cload [file join $build unparsed_figure]
+} -returnCodes error -match glob -result {*gain_db = '54dB', not a number*}
+
+test simulate-nan-figure {a figure that is not finite fails} -body {
+    lathe::simulate::bench [control_deck nan_figure {echo "gain_db = nan"}] \
+        {} "" $temp $vdd $cload [file join $build nan_figure]
+} -returnCodes error -match glob -result {*not a number*}
+
+cleanupTests
