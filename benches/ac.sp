@@ -1,5 +1,8 @@
 Integrator OTA open-loop response with a DC servo, latch transients and noise
 .param vcm_ratio=0.5 ibias_ua=0.5
+* each output's DC distance from vcm; the swing rows set it to the ends of
+* the integrator's output swing
+.param output_offset=0
 
 * supplies; the reference current has its own source so that both are counted
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -20,7 +23,9 @@ ecn dn sn vc 0 1
 * the drive fed through a large capacitor. The transients short the inductors
 * and open the capacitors, which leaves resistive feedback of gain -1. The kick
 * sources sit in the feedback paths, and the dividers halve them, so that
-* +-0.1 V on each gives a kick of +-100 mV of differential input.
+* +-0.1 V on each gives a kick of +-100 mV of differential input. Their DC
+* values hold outp and outn at vcm + output_offset and vcm - output_offset
+* through the servo.
 cfa dp ip 1
 cfb dn in 1
 lsa ka kb 1e9
@@ -29,8 +34,8 @@ rfa kb in 1meg
 rfb kd ip 1meg
 ria ip vcm 1meg
 rib in vcm 1meg
-vka outp ka dc 0 pulse(0 -0.1 100u 1u 1u 20u 1)
-vkb outn kc dc 0 pulse(0 0.1 100u 1u 1u 20u 1)
+vka outp ka dc {output_offset} pulse(0 -0.1 100u 1u 1u 20u 1)
+vkb outn kc dc {-output_offset} pulse(0 0.1 100u 1u 1u 20u 1)
 
 * input currents are read through these
 vsa ip inp 0
@@ -60,6 +65,8 @@ let x = ((v(xdut.n1a) + v(xdut.n1b)) / 2 - v(vcm)) * 1e3
 set cm1_error = "$&x"
 let x = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
 set cm2_error = "$&x"
+let x = (v(outp) - v(outn)) / 2 * 1e3
+set output_offset = "$&x"
 let x = max(abs($cm1_error), abs($cm2_error))
 set cm_error = "$&x"
 let x = ($vdd_v - v(ibias) - 4 * boltz * (v(celsius) + 273.15) / echarge) * 1e3
@@ -180,5 +187,6 @@ echo "startup_v = $start"
 echo "startup_cm_error_mv = $startup_cm_error"
 echo "kick_plus_v = $plus"
 echo "kick_minus_v = $minus"
+echo "output_offset_mv = $output_offset"
 .endc
 .end

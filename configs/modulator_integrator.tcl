@@ -35,14 +35,16 @@ sizing {
     mr1 {fingers 2 l 4}
     md1 {fingers 4 l 2}
     mo1 {fingers 4 l 2}
-    mn1 {fingers 8 l 2}
-    mp1 {fingers 2 l 4}
-    cm1 {w 8 l 8 units 1}
+    mn1 {fingers 32 l 1}
+    mp1 {fingers 8 l 0.5}
+    cm1 {w 30 l 30 units 1}
+    rm1 {w 0.35 l 200}
     ms2 {fingers 2 l 4}
     mr2 {fingers 2 l 4}
     md2 {fingers 4 l 2}
     mo2 {fingers 4 l 2}
-    mn2 {fingers 8 l 2}
-    mp2 {fingers 2 l 4}
-    cm2 {w 8 l 8 units 1}
+    mn2 {fingers 32 l 1}
+    mp2 {fingers 8 l 0.5}
+    cm2 {w 30 l 30 units 1}
+    rm2 {w 0.35 l 200}
 }

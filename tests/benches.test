@@ -11,6 +11,8 @@ set cases [file join $root tests cases]
 set build [file join $root build tests benches]
 set ac [file join $root benches ac.sp]
 set step [file join $root benches step.sp]
+set cm_loop [file join $root benches cm_loop.sp]
+set integrator [file join $root benches integrator.sp]
 set pi [expr {acos(-1)}]
 set boltzmann 1.380649e-23
 
@@ -155,6 +157,22 @@ test ac-latched-bistable {a stand-in that rails after a kick is caught by the ki
         [latch_messages [run_log $ac bistable]]
 } -result {{} {{the kicks} {no stable}}}
 
+# The servo drives the difference of the inputs to offset - D/2, where D is
+# outp - outn, so D = A (offset - D/2) and each output sits at
+# offset A / (2 + A) from vcm
+test ac-output-offset {the servo holds the outputs at the offset that the swing rows set} -body {
+    set text [lathe::read_file $ac]
+    if {![regsub -line {^\.param output_offset=0$} $text {.param output_offset=0.1} text]} {
+        error "$ac has no output_offset of 0"
+    }
+    set deck [file join $build ac_offset.sp]
+    lathe::write_file $deck $text
+    set hand [two_pole [parameters [case two_pole]]]
+    set gain [expr {pow(10, [dict get $hand gain_db] / 20)}]
+    set offset [expr {100 * $gain / (2 + $gain)}]
+    misses [run $deck two_pole] [list output_offset_mv $offset [expr {0.001 * $offset}] latched 0 0]
+} -result {}
+
 # Input noise density in nV/rtHz at 1 kHz of a two-pole stand-in with a
 # resistance in series with each input. Each stage conductance adds its
 # current noise divided by the transconductance in front of it.
@@ -196,6 +214,107 @@ test step-slew {slew of a stand-in with a known current limit} -body {
     misses [run $step current_limit] [list slew_v_us $slew [expr {0.005 * $slew}] \
         step_final_v $final [expr {0.001 * $final}]]
 } -result {}
+
+# Closed-form figures of stand-in loop n: a transconductance into a
+# conductance and a capacitance, twice, with the gate's capacitance loading
+# the error node, so T(f) = T0 / ((1 + jf/p1)(1 + jf/p2))
+proc cm_two_pole {p n} {
+    global pi
+    set gain [expr {[dict get $p gma$n] * [dict get $p ra$n] * [dict get $p gmb$n] * [dict get $p rb$n]}]
+    set pole1 [expr {1 / (2 * $pi * [dict get $p ra$n] * [dict get $p ca$n])}]
+    set pole2 [expr {1 / (2 * $pi * [dict get $p rb$n] * ([dict get $p cb$n] + [dict get $p cg$n]))}]
+    set shape [expr {(1 + 1 / ($pole1 * $pole1)) * (1 + 1 / ($pole2 * $pole2))}]
+    set a [expr {1 / ($pole1 * $pole1 * $pole2 * $pole2)}]
+    set b [expr {1 / ($pole1 * $pole1) + 1 / ($pole2 * $pole2)}]
+    set c [expr {1 - $gain * $gain}]
+    set ugf [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
+    set pm [expr {180 - (atan($ugf / $pole1) + atan($ugf / $pole2)) * 180 / $pi}]
+    return [list loop${n}_dc_db [expr {20 * log10($gain / sqrt($shape))}] 0.02 \
+        loop${n}_ugf_khz [expr {$ugf / 1e3}] [expr {0.005 * $ugf / 1e3}] \
+        loop${n}_pm_deg $pm 0.2]
+}
+
+# The gate capacitance equals the error node's own, so the loading of the
+# break shows in the figures.
+test cm-loop-two-pole {both loops of a stand-in, loop 1 with the smaller margin} -body {
+    set p [parameters [case cm_loops]]
+    set expected [concat [cm_two_pole $p 1] [cm_two_pole $p 2]]
+    lappend expected cm_loop_pm_deg [lindex [cm_two_pole $p 1] 7] 0.2
+    misses [run $cm_loop cm_loops] $expected
+} -result {}
+
+test cm-loop-two-pole-swapped {the margin row takes loop 2 when it has the smaller margin} -body {
+    set p [parameters [case cm_loops_swapped]]
+    set expected [concat [cm_two_pole $p 1] [cm_two_pole $p 2]]
+    lappend expected cm_loop_pm_deg [lindex [cm_two_pole $p 2] 7] 0.2
+    misses [run $cm_loop cm_loops_swapped] $expected
+} -result {}
+
+test cm-loop-positive {a loop of the wrong sign has no margin} -body {
+    set figures [run $cm_loop cm_loop_positive]
+    list [misses $figures {loop2_pm_deg 0 0 cm_loop_pm_deg 0 0}] \
+        [regexp -line {^loop 2 has phase} [run_log $cm_loop cm_loop_positive]]
+} -result {{} 1}
+
+test cm-loop-missing-view {a netlist without the open-loop view fails the run} -body {
+    run $cm_loop two_pole
+} -returnCodes error -match glob -result {ngspice*}
+
+# Output common mode of the stand-in for an input common mode v, through the
+# tanh of each stage and the common-mode conductances
+proc stand_in_cm {p v} {
+    dict with p {}
+    set first [expr {-$current1 * tanh($gm1 / $current1 * $v) / ($g1 + $gcm1)}]
+    return [expr {-$current2 * tanh($gm2 / $current2 * $first) / ($g2 + $gcm2)}]
+}
+
+# After the reset the charge on each input node is zero, so a kick dV on the
+# sampling capacitors leaves the inputs at v with
+# Cs (v - dV) + Cf (v - out(v)) = 0. Output over input is about 0.1, so the
+# iteration converges.
+proc integrator_cm {p} {
+    dict with p {}
+    set input 0.0
+    for {set i 0} {$i < 50} {incr i} {
+        set input [expr {($sample_cap * $kick_v + $feedback_cap * [stand_in_cm $p $input])
+            / ($sample_cap + $feedback_cap)}]
+    }
+    set output [stand_in_cm $p $input]
+    return [list integrator_input_cm_mv [expr {$input * 1e3}] [expr {0.005 * abs($input) * 1e3}] \
+        integrator_cm_error_mv [expr {abs($output) * 1e3}] [expr {0.005 * abs($output) * 1e3}] \
+        integrator_cm_ripple_mv 0 0.01 integrator_reset_cm_mv 0 0.01]
+}
+
+# The same bench with the kick of the other sign
+proc negative_kick_deck {path} {
+    global integrator
+    set text [lathe::read_file $integrator]
+    if {![regsub {kick_v=(\S+)} $text {kick_v=-\1} text]} {
+        error "$integrator has no kick_v"
+    }
+    lathe::write_file $path $text
+    return $path
+}
+
+test integrator-cm {output common mode of a stand-in after a common-mode kick} -body {
+    set p [dict merge [parameters [case two_pole]] [parameters $integrator]]
+    misses [run $integrator two_pole] [integrator_cm $p]
+} -result {}
+
+test integrator-cm-negative {a kick of the other sign gives the same error} -body {
+    set deck [negative_kick_deck [file join $build integrator_negative.sp]]
+    set p [dict merge [parameters [case two_pole]] [parameters $deck]]
+    misses [run $deck two_pole] [integrator_cm $p]
+} -result {}
+
+test integrator-cm-runaway {outputs that run away together give a large error} -body {
+    set figures [run $integrator cm_runaway]
+    expr {[dict get $figures integrator_cm_error_mv] > 100}
+} -result 1
+
+test integrator-missing-cell {a netlist without the OTA fails the run} -body {
+    run $integrator cm_loops
+} -returnCodes error -match glob -result {ngspice*}
 
 # The ac bench on the real OTA, with the sum of the branch currents from vdd
 # added right after its operating point

@@ -189,4 +189,30 @@ test netlist-file-6 {the m= scan finds an instance of our own subcircuit with m=
     } \n]]
 } -result {XH1}
 
+# The bench view differs from the OTA in its name and its four added ports,
+# and in the gate of each finger of MN1 and MN2
+test netlist-open-view {the open-loop view moves only the gates of MN1 and MN2} -body {
+    set config [lathe::config::load $shipped]
+    set closed [split [lathe::netlist::ota $config] \n]
+    set open [split [lathe::netlist::ota $config 1] \n]
+    set gates {}
+    set other 0
+    foreach a $closed b $open {
+        if {$a eq $b} {
+            continue
+        }
+        lassign [regexp -all -inline {\S+} $a] name drain gate
+        if {[regexp {^XMN([12])_} $name -> loop] && $gate eq "err$loop"
+                && [lreplace [regexp -all -inline {\S+} $b] 2 2] eq [lreplace [regexp -all -inline {\S+} $a] 2 2]} {
+            dict incr gates [lindex [regexp -all -inline {\S+} $b] 2]
+        } else {
+            incr other
+        }
+    }
+    list [expr {[llength $closed] == [llength $open]}] $other $gates \
+        [regexp -inline -line {^\.subckt .*$} [join $open \n]]
+} -result [list 1 3 [list gate1 [dict get [lathe::config::load $shipped] sizing mn1 fingers] \
+    gate2 [dict get [lathe::config::load $shipped] sizing mn2 fingers]] \
+    {{.subckt integrator_ota_cm_open vdd vss inp inn outp outn vcm ibias err1 gate1 err2 gate2}}]
+
 cleanupTests

@@ -33,15 +33,24 @@ namespace eval lathe::netlist {
         md1 nfet {MD1 {ref1 ref1 vss vss}}
         mo1 nfet {MO1 {err1 ref1 vss vss}}
         mn1 nfet {MN1 {vbp1 err1 vss vss}}
-        mp1 pfet {MP1 {vbp1 vbc vdd vcm}}
-        cm1 cap  {CM1 {err1 vbp1}}
+        mp1 pfet {MP1 {vbp1 vbp1 vdd vcm}}
+        cm1 cap  {CM1 {err1 zm1}}
+        rm1 res  {RM1 {zm1 vss vss}}
         ms2 pfet {MS2a {err2 vbc vdd outp} MS2b {err2 vbc vdd outn}}
         mr2 pfet {MR2a {ref2 vbc vdd vcm}  MR2b {ref2 vbc vdd vcm}}
         md2 nfet {MD2 {ref2 ref2 vss vss}}
         mo2 nfet {MO2 {err2 ref2 vss vss}}
         mn2 nfet {MN2 {vbp2 err2 vss vss}}
-        mp2 pfet {MP2 {vbp2 vbc vdd vcm}}
-        cm2 cap  {CM2 {err2 vbp2}}
+        mp2 pfet {MP2 {vbp2 vbp2 vdd vcm}}
+        cm2 cap  {CM2 {err2 zm2}}
+        rm2 res  {RM2 {zm2 vss vss}}
+    }
+
+    # The common-mode loops of the bench view: each loop opens at the gate of
+    # its MN, and the view brings both sides of the break out as ports
+    variable loop_breaks {
+        mn1 {err1 gate1}
+        mn2 {err2 gate2}
     }
 
     # The drawn input pairs: role, gate net, and the nets of the well and drain of each half
@@ -150,16 +159,25 @@ proc lathe::netlist::header {config cell} {
     return "* $cell written by lathe-body from configuration [dict get $config source]"
 }
 
-# The whole OTA as one subcircuit
-proc lathe::netlist::ota {config} {
+# The whole OTA as one subcircuit. With open set, it is the bench view with
+# the common-mode loops opened at the gates of MN1 and MN2.
+proc lathe::netlist::ota {config {open 0}} {
     variable circuit
     variable ports
     variable pairs
+    variable loop_breaks
     foreach role [roles] {
         check_device $config $role
     }
     set cell [dict get $config name]
-    set lines [list [header $config $cell] ".subckt $cell [join $ports]"]
+    set cell_ports $ports
+    if {$open} {
+        append cell _cm_open
+        foreach {role nets} $loop_breaks {
+            lappend cell_ports {*}$nets
+        }
+    }
+    set lines [list [header $config $cell] ".subckt $cell [join $cell_ports]"]
     set width [dict get $config finger_width_um]
     set drawn_pairs [dict create]
     dict for {pair spec} $pairs {
@@ -177,6 +195,9 @@ proc lathe::netlist::ota {config} {
             continue
         }
         foreach {name nodes} $halves {
+            if {$open && [dict exists $loop_breaks $role]} {
+                lset nodes 1 [lindex [dict get $loop_breaks $role] 1]
+            }
             switch -- $kind {
                 pfet - nfet {
                     lappend lines {*}[fingers $name $kind $nodes \
@@ -233,6 +254,9 @@ proc lathe::netlist::write {config build} {
     set written {}
     set path [file join $folder $cell.spice]
     lathe::write_file $path [ota $config]
+    lappend written $path
+    set path [file join $folder ${cell}_cm_open.spice]
+    lathe::write_file $path [ota $config 1]
     lappend written $path
     foreach pair [pair_cells] {
         set path [file join $folder $pair.spice]

@@ -1,0 +1,388 @@
+Integrator OTA: design of the first cut
+=======================================
+
+The integrator OTA is the two-stage, pseudo-differential, bulk-driven amplifier of "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), moved to nfet_01v8_lvt and pfet_01v8_lvt of sky130A. It runs from 0.55 to 0.65 V between -30 and 70 C and drives 5 pF on each output. The configuration is configs/modulator_integrator.tcl, and its cell is integrator_ota. This document gives the circuit, the starting sizing with its hand calculation, the figures of the schematic, and the CI budget.
+
+Circuit
+-------
+
+Each stage has two identical halves. Half a of stage 1 is M1a, a bulk-driven pfet with its body on inp, loaded by the nfet M3a, with the self-cascode M7a and M5a beside it. M5a and M7a share their gate with M1a, and the body of M5a sits on n1b, so the branch gives a negative conductance to differential signals. Stage 2 repeats the stage with M2, M4, M6 and M8, whose input bodies are n1a and n1b. Cc in series with Rc joins n1a to outp and n1b to outn, with the bottom plate of each MIM capacitor on the output side.
+
+The bodies of M7 and M8 sit on vcm rather than on vdd. With the body on vdd, M7 has a threshold about 0.14 V higher than M5, and the self-cascode would need about fifty times the squares in M7 to keep it in triode. vcm carries no signal, so this is the bias on the wells that carry no signal that the plan names as a second lever.
+
+The nfet loads, M3 and M4, and every nfet sink mirror ibias through the diode MB. No gate sits at a fixed voltage.
+
+Each stage has its own common-mode loop, which drives that stage's pfet gate node, vbp1 or vbp2, over the whole supply.
+
+- The first stage of the loop compares the current of two sense pfets, whose bodies are the stage's outputs, with that of two reference pfets, whose bodies are on vcm. The reference current sets the nfet diode MD, and its mirror MO pulls the sense node err down.
+- err drives the gate of the nfet MN, which pulls the pfet gate node down against the diode-connected pfet MP.
+- CM in series with RM takes err to vss.
+
+err is the loop's only high-impedance node, so the loop integrates there and holds the outputs at vcm with 24 to 53 dB of DC loop gain. MP keeps the pfet gate node at a low impedance. RM and CM put a zero near 60 kHz, below the crossover of 47 to 430 kHz, so the loop falls at close to one pole where it crosses. MP is short (L = 0.5 um) so that its gate adds little to the large gate capacitance of the main pfets. MN is wide because at -30 C it needs the most gate voltage, and err must stay about 70 mV below vdd there to keep the sense pfets out of triode. The pfets of the loops take their gate, vbc, from the diode-connected replica MRP, which carries a mirror of ibias through MRN. So their current density follows the main devices at every corner.
+
+The loop has two gain stages because the pfet gate node must come within a few millivolts of either rail at the ends of the pfet gate window. With one stage, the output device fell into triode there and left up to 200 mV of common-mode error.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Meaning
+   * - vdd
+     - supply
+     - 0.55 to 0.65 V
+   * - vss
+     - ground
+     - also the substrate
+   * - inp, inn
+     - input
+     - n-wells of the stage-1 input halves
+   * - outp, outn
+     - output
+     - stage-2 outputs, 5 pF each in the integrator. The integrator's swing is 100 mV on each output either side of vcm.
+   * - vcm
+     - input
+     - common-mode reference of both loops, vdd/2 in the benches. It also biases the wells of M7, M8 and the loop pfets, which draw forward-bias junction current from it.
+   * - ibias
+     - input
+     - 0.5 uA into the pin from a source on the chip. The pin voltage stays at least 4 Vt below vdd at every corner, so that a pfet source has room to drive it.
+
+Starting sizing
+---------------
+
+The sizes are a starting sizing chosen by hand from the window study. The table-driven solver replaces it in a later issue. Every transistor is drawn in fingers of W = 2 um with the junction geometry of Magic's generator, one instance for each finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Device
+     - Fingers
+     - L (um)
+     - Current at tt, 27 C, 0.6 V
+   * - input, stage 1
+     - M1a, M1b
+     - 26 each
+     - 2
+     - 0.66 uA each
+   * - self-cascode, stage 1
+     - M5, M7
+     - 6 each
+     - 2
+     - 74 nA each branch
+   * - load, stage 1
+     - M3a, M3b
+     - 30 each
+     - 4
+     - 0.74 uA each
+   * - input, stage 2
+     - M2a, M2b
+     - 56 each
+     - 1
+     - 2.82 uA each
+   * - self-cascode, stage 2
+     - M6, M8
+     - 28 each
+     - 1
+     - 0.61 uA each branch
+   * - load, stage 2
+     - M4a, M4b
+     - 140 each
+     - 4
+     - 3.44 uA each
+   * - mirror input
+     - MB
+     - 20
+     - 4
+     - 0.5 uA
+   * - Cc
+     - cap_mim_m3_1
+     - one 30 x 30 um unit each
+     -
+     - 1.8 pF
+   * - Rc
+     - res_xhigh_po
+     - w = 0.35 um, l = 25 um each
+     -
+     - 184 kOhm
+
+The devices of each common-mode loop are the same in both stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Device
+     - Size
+   * - sense and reference pfets
+     - MS, MR
+     - 2 fingers each half, L = 4 um
+   * - reference diode and its mirror
+     - MD, MO
+     - 4 fingers, L = 2 um
+   * - gate-node driver
+     - MN
+     - 32 fingers, L = 1 um
+   * - gate-node load
+     - MP
+     - 8 fingers, L = 0.5 um, diode-connected
+   * - compensation
+     - CM, RM
+     - one 30 x 30 um MIM unit (1.8 pF), and res_xhigh_po of w = 0.35 um, l = 200 um (1.47 MOhm)
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The figures below use one finger's small-signal parameters from an ngspice operating point at tt, 27 C and 0.6 V, multiplied by the finger count. The operating point is that of the first starting sizing, whose branch currents differ from this one's by at most 3 %.
+
+The nfet loads carry 30/20 and 140/20 of the 0.5 uA reference, which is 0.75 and 3.5 uA. The pfets of stage 1 have 26 squares in M1 and 3 squares in the series pair M5 and M7, so their density is 0.74 uA / 29 = 25 nA per square. Stage 2 has 112 squares in M2 and 28 in M6 and M8, so its density is 3.44 uA / 140 = 25 nA per square. The window study gives 14.5 to 28.1 nA per square at L = 2 um and 17.9 to 31.2 nA per square at L = 1 um, so both densities lie inside. Stage 1 sits 10 % below its ceiling, and at sf, -30 C and 0.55 V its loop drives vbp1 to within 20 mV of vss.
+
+Stage 1 has gmb1 = 4.09 uS, gds1 = 0.183 uS and gds3 = 0.173 uS, so G1 = 0.356 uS. M5 has gm5 = 1.40 uS, gmb5 = 0.479 uS and gds5 = 0.025 uS, and M7 in triode at 29 mV has gds7 = 1.80 uS. Then
+
+    alpha = (gmb5 - gds5) / (gm5 + gmb5 + gds5 + gds7) = 0.454 / 3.70 = 0.123
+    beta = alpha gds7 / G1 = 0.62
+    A1 = gmb1 / ((1 - beta) G1) = 30.2, or 29.6 dB
+
+Stage 2 has gmb2 = 16.6 uS and G1' = gds2 + gds4 = 1.48 + 0.81 = 2.28 uS, with alpha' = 3.46 / 29.4 = 0.118 and gds8 = 13.5 uS. Then beta' = 0.70, A2 = 24.1 or 27.6 dB, and the DC gain is 57.2 dB. The ac bench gives 56.70 dB at the same point (benches/time_ac.tcl). Both betas sit inside the target of 0.6 to 0.7.
+
+Cc is 1.8 pF, so gmb1/(2 pi Cc) gives 362 kHz. C1 is about 0.5 pF, most of it the body capacitance of M2. The second pole gmb2 Cc / (C1 CL + Cc (C1 + CL)) lies at 384 kHz. Rc = 184 kOhm is three times 1/gmb2, which puts the zero in the left half-plane at 1/(Cc (Rc - 1/gmb2)) = 713 kHz, and leaves the pole 1/(Rc C1) near 1.7 MHz. With these, the gain crosses unity at 304 kHz with 65 degrees of phase margin. The ac bench gives 294 kHz and 70 degrees.
+
+Common-mode loops
+-----------------
+
+benches/cm_loop.sp measures each loop on the bench view integrator_ota_cm_open, which the netlist step writes with the gates of MN1 and MN2 brought out beside err1 and err2. A voltage injection in series with the gate and a current injection into it give Middlebrook's two ratios, and their combination is the loop gain with the loading of the gate kept. The other loop stays closed. tests/benches.test holds the bench against two known two-pole loops whose gate loads the error node as much as its own capacitance does.
+
+Three designs of the loop were tried. The figures of the first two come from a study deck that opened the loop with a large inductor at the gate of MN at tt, 27 C and 0.6 V. That deck was not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Loop
+     - Result
+   * - 1, the first starting sizing
+     - MP a current source from vbc, CM (0.13 pF) from err to the pfet gate node as a Miller capacitor
+     - Three integrating nodes in the loop. Stage 1 crossed at 193 kHz with a phase of about -195 degrees, and the start-up transient oscillated at every corner (cm_error_mv of 261 to 322 mV).
+   * - 2
+     - MP diode-connected, 16 fingers. CM of 0.13 pF with RM of 147 kOhm from err to vss
+     - Crossings at 494 and 540 kHz with about -20 and 0 degrees of margin. Still oscillating.
+   * - 3, this sizing
+     - MP of 8 fingers at L = 0.5 um, MN of 32 fingers at L = 1 um, CM of 1.8 pF and RM of 1.47 MOhm
+     - At least 53 degrees in both loops at all 45 points of the sign-off. The transients settle at 44 of them.
+
+At sf, -30 C and 0.55 V the third design still fails. The pfets sit at the ceiling of the pfet gate window, so both pfet gate nodes come within 20 mV of vss and MN works in triode. The loops keep their margin but fall to 24 and 30 dB of DC gain and 47 and 55 kHz of crossover, while the unity-gain frequency of the differential gain is above 200 kHz. In the transient benches the feedback network feeds the common mode back with the same sign (second review, case 1), and the slow loops cannot hold it, so the output common mode oscillates. Moving the density down by more fingers in M1 (32 and 36 in place of 26) raised vbp1 by only 15 mV and did not stop the oscillation, because the gate moves by n Vt ln of the width ratio. The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures.
+
+Figures of the schematic
+------------------------
+
+The figures below are those of `signoff run signoff/integrator_ota.toml -j 6` on the schematic of this sizing, which CI repeats. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at tt. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+     - Worst at
+     - Status
+   * - gain_db
+     - at least 50 dB
+     - 50.8
+     - 61.1
+     - ff, 70 C, 0.55 V
+     - met on the schematic
+   * - ugf_khz
+     - at least 200 kHz
+     - 248
+     - 366
+     - fs, 70 C, 0.55 V
+     - met on the schematic
+   * - phase_margin_deg
+     - at least 50 deg
+     - 66.9
+     - 76
+     - fs, 70 C, 0.65 V
+     - met on the schematic
+   * - supply_current_ua
+     - at most 25 uA
+     - 10.5
+     - 13.7
+     - ff, -30 C, 0.55 V
+     - met on the schematic
+   * - latch
+     - at most 0
+     - 0
+     - 0
+     - tt, -30 C, 0.55 V
+     - met on the schematic
+   * - mc_gain_db, -30 C, 0.55 V
+     - at least 40 dB
+     - 50.9
+     - 53.3
+     - tt, -30 C, 0.55 V, sample 24
+     - met on the schematic
+   * - mc_gain_db, -30 C, 0.65 V
+     - at least 40 dB
+     - 57.7
+     - 61.7
+     - tt, -30 C, 0.65 V, sample 19
+     - met on the schematic
+   * - mc_gain_db, 70 C, 0.55 V
+     - at least 40 dB
+     - 49.5
+     - 52.7
+     - tt, 70 C, 0.55 V, sample 24
+     - met on the schematic
+   * - mc_gain_db, 70 C, 0.65 V
+     - at least 40 dB
+     - 55.9
+     - 61
+     - tt, 70 C, 0.65 V, sample 19
+     - met on the schematic
+   * - mc_latch, -30 C, 0.55 V
+     - at most 0
+     - 0
+     - 0
+     - tt, -30 C, 0.55 V, sample 1
+     - met on the schematic
+   * - mc_latch, -30 C, 0.65 V
+     - at most 0
+     - 0
+     - 0
+     - tt, -30 C, 0.65 V, sample 1
+     - met on the schematic
+   * - mc_latch, 70 C, 0.55 V
+     - at most 0
+     - 0
+     - 0
+     - tt, 70 C, 0.55 V, sample 1
+     - met on the schematic
+   * - mc_latch, 70 C, 0.65 V
+     - at most 0
+     - 0
+     - 0
+     - tt, 70 C, 0.65 V, sample 1
+     - met on the schematic
+   * - area_um2
+     - at most 20000 um2
+     - -
+     - -
+     - -
+     - not measured
+   * - noise_1k
+     - no limit (nV/rtHz)
+     - 245
+     - 329
+     - tt, -30 C, 0.55 V
+     - measured on the schematic
+   * - cmrr_1k
+     - no limit (dB)
+     - 34.8
+     - 81.8
+     - tt, -30 C, 0.55 V, sample 1
+     - measured on the schematic
+   * - slew
+     - no limit (V/us)
+     - 0.0926
+     - 0.135
+     - tt, -30 C, 0.55 V
+     - measured on the schematic
+   * - cm_error_mv
+     - at most 30 mV
+     - 1.32
+     - 251
+     - sf, -30 C, 0.55 V
+     - missed on the schematic
+   * - integrator_cm_error_mv
+     - at most 30 mV
+     - 0.397
+     - 260
+     - sf, -30 C, 0.55 V
+     - missed on the schematic
+   * - swing_gain_db
+     - at least 50 dB
+     - 40
+     - 52.5
+     - fs, 70 C, 0.55 V, offset -100 mV
+     - missed on the schematic
+   * - swing_latch
+     - at most 0
+     - 0
+     - 0
+     - tt, -30 C, 0.55 V, offset -100 mV
+     - met on the schematic
+   * - cm_loop_pm_deg
+     - at least 45 deg
+     - 53
+     - 70
+     - sf, -30 C, 0.55 V
+     - met on the schematic
+   * - ibias_headroom_mv
+     - at least 0 mV
+     - 13.4
+     - 218
+     - fs, -30 C, 0.55 V
+     - met on the schematic
+   * - input_current_na
+     - at most 0.08 nA
+     - 0.0069
+     - 0.525
+     - ss, 70 C, 0.65 V
+     - missed on the schematic
+   * - input_conductance_ns
+     - at most 0.04 nS
+     - 0.647
+     - 13.7
+     - ss, 70 C, 0.65 V
+     - missed on the schematic
+
+CI budget
+---------
+
+CI runs on two cores. The times below were taken on this machine with nothing else running. One run of benches/ac.sp at tt, 27 C and 0.6 V took 21.7 s on the schematic and 20.8 s with the extracted input pairs in place of their devices, both through benches/time_ac.tcl, which loads the kit's combined model library. The same run as signoff assembles it took 12.9 s. The sign-off ran in 11 min 57 s on six cores and used 71 CPU minutes, which gives the estimate for two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Time of one run
+     - Two cores
+   * - netlist, layout script and Magic cells (make all)
+     - 1
+     - 3 s
+     - under 1 min
+   * - tests (make test)
+     - 76 cases
+     - 40 s in all
+     - 1 min
+   * - DRC, LVS, extraction and LEF of the input pairs
+     - 2 cells
+     - 12 s in all
+     - under 1 min
+   * - corner rows on benches/ac.sp
+     - 45, and 40 for the swing rows
+     - 12.9 s
+     - 9 min
+   * - mismatch rows
+     - 160 ac
+     - 12.9 s
+     - 17 min
+   * - step, cm_loop and integrator benches
+     - 45 each
+     - 11.6, 7.1 and 12.4 s
+     - 12 min
+   * - the fault open_well_tie
+     - 1 LVS
+     - 4 s
+     - under 1 min
+   * - total
+     -
+     -
+     - about 40 min
+
+A run of .ci/run on a clean clone, held to two cores, checks this estimate.

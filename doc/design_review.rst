@@ -1,0 +1,86 @@
+Design review of the integrator OTA
+===================================
+
+This table follows the project's design review of the plan. Each finding is given with its failing case, its severity, the fix and the test or run that covers it. Where the covering test comes with a later part, the item stands in signoff/pending under the key given here. The second part of the table holds the cases of the second review of the plan that held for it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every pfet took its current from a diode replica with the gate kept 100 mV from the rails, and no W/L fits both the slow cold and the fast hot corner.
+     - blocks sign-off
+     - The nfet loads and sinks mirror ibias, and each stage's common-mode loop drives its pfet gate over the whole supply. The window is measured with one-finger probes before sizing (doc/reports/pfet_window.rst), and the starting sizing puts each stage's current density inside it.
+     - tests/window.test runs the three corners at the length of M1 and prints the window. The rows supply_current_ua and ugf_khz run on the schematic at those corners. The solver's own window check comes with the solver (lathe-body:size).
+   * - 2
+     - With M5's gate on vss, node x follows the whole pfet threshold spread, so a stage latches cold and loses gain hot.
+     - blocks sign-off
+     - M5 and M7 share their gate, and so do M6 and M8. At tt, 27 C and 0.6 V, M7 runs at 30 mV and M8 at 34 mV.
+     - The rows latch and gain_db on the schematic at tt, -30 C, 0.55 V and fs, 70 C, 0.65 V. The solver test that holds VSD7 against ngspice comes with the solver (lathe-body:size).
+   * - 3
+     - The tables' 50 mV VDS grid and linear interpolation overstate gds7 by 1.64 times.
+     - blocks the tool
+     - The grid and the logarithmic interpolation belong to the tables step.
+     - Comes with the tables (lathe-body:tables) and the prediction check (lathe-body:predict).
+   * - 4
+     - The latch figure read offset as a latch and missed a latch of both stages at once.
+     - blocks sign-off
+     - benches/ac.sp judges each stage's sign at 1 Hz through n1a and n1b, and runs a start-up and two kicked transients. A latched run prints gain_db = 0 and says why in its log.
+     - tests/benches.test holds the latch figure with stand-ins that latch in stage 1, in stage 2, in both, and as a bistable pair. The faults doubled_cross_gain and doubled_cross_mc come with the solver's sizing of M5 to M8 (lathe-body:fault:doubled_cross_gain, lathe-body:fault:doubled_cross_mc).
+   * - 5
+     - The swept finger had no junction geometry, so the forward-biased wells on n1a were missing at 70 C.
+     - breaks gain_db at 70 C
+     - Every finger in the netlist carries the generator's junction geometry, so the schematic runs include the junctions. The tables save them in issue 4.
+     - gain_db on the schematic at 70 C and 0.65 V. The hot prediction points come with the prediction check (lathe-body:predict).
+   * - 6
+     - The stage-2 input bodies put the pole 1/(Rc C1) below the unity-gain frequency.
+     - breaks phase_margin_deg
+     - The starting sizing draws M2 at 25 nA per square, which keeps C1 near 0.5 pF. With Rc of 184 kOhm the pole lies near 1.7 MHz (doc/design.rst).
+     - phase_margin_deg on the schematic at 70 C. The solver's check of the pole at every corner comes with the solver (lathe-body:size).
+   * - 7
+     - A 160-sample mismatch fault on one core would run for 20 minutes alone.
+     - threatens the CI limit
+     - The mismatch rows are split by temperature and supply in the locked file. One ac run is timed on the schematic and on the extracted input pairs, and the CI budget of doc/design.rst is redone from those figures.
+     - benches/time_ac.tcl, and the CI time in each closing note.
+
+Second review
+-------------
+
+The five cases below were found by reading the plan. Each was tried with the shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - What held
+     - Fix
+     - Status
+   * - 1
+     - The outputs can run away together, and no row looked at the common mode of a transient. The shortest run showed more than the case claimed. The start-up transient of benches/ac.sp, with only resistive feedback, ended with the output common mode swinging from rail to rail, because the common-mode loops of the first starting sizing were unstable on their own.
+     - The loops were redesigned (doc/design.rst, Circuit). benches/cm_loop.sp opens each loop at the gate of its MN in a bench view of the netlist and measures its margin by Middlebrook's injection (row cm_loop_pm_deg). benches/integrator.sp runs the OTA in the integrator's capacitive feedback after a reset, kicks the common mode by 50 mV and reads the output common mode 90 us later (row integrator_cm_error_mv). benches/ac.sp takes the worse of the operating point and the end of the start-up into cm_error_mv.
+     - Still open. Both loops keep at least 53 degrees at every corner, but at sf, -30 C and 0.55 V the pfet gate nodes sit within 20 mV of vss, the loops lose most of their gain, and the common mode oscillates in both transient benches. The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures.
+   * - 2
+     - The plan gave no ibias pin voltage, and an ideal 0.5 uA source hides a pin too close to vdd.
+     - The port table of doc/design.rst states a maximum pin voltage of vdd - 4 Vt, and the row ibias_headroom_mv holds it at every corner. The mirror input is drawn wide enough that the pin keeps at least 13 mV beyond the 4 Vt at every corner.
+     - Fixed, met on the schematic.
+   * - 3
+     - Gain and the stage-sign test were judged only with the outputs balanced.
+     - The port table states the integrator's output swing, 100 mV on each output either side of vcm. benches/ac.sp takes output_offset, which moves the DC servo's operating point there, and the rows swing_gain_db and swing_latch apply the limits of gain_db and latch at both ends at -30 and 70 C and 0.55 and 0.65 V.
+     - Still open. No stage changes sign, but the gain falls to about 41 dB at the ends of the swing at 70 C. swing_gain_db stands in signoff/pending with its figure, for the solver to size against.
+   * - 4
+     - The forward-biased input wells draw current, and the ac bench's inductors supply it.
+     - benches/ac.sp prints input_current_na and input_conductance_ns, and two project rows limit them from a 2 pF sampling node and a 50 us hold. In benches/integrator.sp the input common mode ends 33 mV from vcm at fs, 70 C and 0.65 V, against 19 mV at tt, 27 C and 0.6 V, where the kick alone sets it.
+     - Still open. Both rows fail at 70 C and stand in signoff/pending with their figures. The source junctions of M1 carry the current, so one fix is a shorter M1 with fewer fingers at the same squares, which the solver has to weigh against the narrower window at short L.
+   * - 5
+     - The behavioural model's output limits, common mode and supply current would never be compared.
+     - The rule is written into the pending row of the model: its check also holds those three against a large-signal run of the transistor view.
+     - Not built yet (lathe-body:model).
