@@ -75,7 +75,7 @@ The five cases below were found by reading the plan. Each was tried with the sho
    * - 3
      - Gain and the stage-sign test were judged only with the outputs balanced.
      - The port table states the integrator's output swing, 100 mV on each output either side of vcm. benches/ac.sp takes output_offset, which moves the DC servo's operating point there, and the rows swing_gain_db and swing_latch apply the limits of gain_db and latch at both ends at -30 and 70 C and 0.55 and 0.65 V.
-     - Still open. No stage changes sign, but the gain falls to about 41 dB at the ends of the swing at 70 C. swing_gain_db stands in signoff/pending with its figure, for the solver to size against.
+     - Still open. No stage changes sign, but the gain falls to 40 dB at the ends of the swing at fs, 70 C and 0.55 V. Stage 2 carries the loss, its gain falling from about 17 to between 4.3 and 6.5 at 0.55 V. swing_gain_db stands in signoff/pending with its figure, for the solver to size against.
    * - 4
      - The forward-biased input wells draw current, and the ac bench's inductors supply it.
      - benches/ac.sp prints input_current_na and input_conductance_ns, and two project rows limit them from a 2 pF sampling node and a 50 us hold. In benches/integrator.sp the input common mode ends 33 mV from vcm at fs, 70 C and 0.65 V, against 19 mV at tt, 27 C and 0.6 V, where the kick alone sets it.
