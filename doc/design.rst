@@ -53,7 +53,7 @@ Ports
 Starting sizing
 ---------------
 
-The sizes are a starting sizing chosen by hand from the window study. The table-driven solver replaces it in a later issue. Every transistor is drawn in fingers of W = 2 um with the junction geometry of Magic's generator, one instance for each finger.
+The sizes are a starting sizing, chosen from the window study with the calculation below. The table-driven solver replaces it in a later issue. Every transistor is drawn in fingers of W = 2 um with the junction geometry of Magic's generator, one instance for each finger.
 
 .. list-table::
    :header-rows: 1
