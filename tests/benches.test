@@ -66,6 +66,27 @@ proc run_log {deck name} {
     return [lathe::read_file [file join [folder $deck $name] run.log]]
 }
 
+# A stand-in with the elements of tests/cases/ADDITION.spice put inside it
+proc composed {name addition} {
+    global build
+    set lines {}
+    foreach line [split [lathe::read_file [case $name]] \n] {
+        if {[string match ".ends*" $line]} {
+            lappend lines {*}[split [string trimright [lathe::read_file [case $addition]] \n] \n]
+        }
+        lappend lines $line
+    }
+    set path [file join $build cells ${name}_$addition.spice]
+    lathe::write_file $path [join $lines \n]\n
+    return $path
+}
+
+proc run_composed {deck name addition} {
+    global temp vdd cload
+    return [lathe::simulate::bench $deck [list [composed $name $addition]] "" $temp $vdd $cload \
+        [folder $deck ${name}_$addition]]
+}
+
 # Each name, expected value and tolerance that the figures miss
 proc misses {figures expected} {
     set result {}
@@ -128,7 +149,7 @@ test ac-gain-two-pole {gain, unity-gain frequency and phase margin of a two-pole
         pm_deg [dict get $hand pm_deg] 0.2 \
         stage1_gain [dict get $hand stage1_gain] [expr {0.001 * abs([dict get $hand stage1_gain])}] \
         stage2_gain [dict get $hand stage2_gain] [expr {0.001 * abs([dict get $hand stage2_gain])}] \
-        latched 0 0]
+        latched 0 0 startup_v 0 1e-3 kick_plus_v 0 1e-3 kick_minus_v 0 1e-3]
 } -result {}
 
 test ac-latched-stage1 {stage 1 of the wrong sign latches and prints no gain} -body {
@@ -172,6 +193,87 @@ test ac-output-offset {the servo holds the outputs at the offset that the swing 
     set offset [expr {100 * $gain / (2 + $gain)}]
     misses [run $deck two_pole] [list output_offset_mv $offset [expr {0.001 * $offset}] latched 0 0]
 } -result {}
+
+# The ibias pin of the stand-in is a resistor to vss, and the headroom is
+# what is left of vdd above it after 4 kT/q
+test ac-ibias-headroom {the ibias pin voltage and its headroom} -body {
+    global boltzmann
+    set p [dict merge [parameters [case two_pole]] [parameters $ac]]
+    set pin [expr {[dict get $p ibias_ua] * 1e-6 * [dict get $p bias_r]}]
+    set thermal [expr {$boltzmann * ($temp + 273.15) / 1.602176634e-19}]
+    set headroom [expr {($vdd - $pin - 4 * $thermal) * 1e3}]
+    misses [run $ac two_pole] [list ibias_pin_v $pin 1e-4 ibias_headroom_mv $headroom 0.1]
+} -result {}
+
+# Each input draws its DC current, and the conductances to vcm give the
+# differential input conductance. The larger current is taken in both orders.
+proc input_figures {p} {
+    dict with p {}
+    return [list input_current_na [expr {max($input_current_a, $input_current_b) * 1e9}] \
+            [expr {0.01 * max($input_current_a, $input_current_b) * 1e9}] \
+        input_conductance_ns [expr {$input_g * 1e9}] [expr {0.001 * $input_g * 1e9}]]
+}
+
+test ac-input-load {input current and conductance, the larger current at inp} -body {
+    set p [dict merge [parameters [case two_pole]] [parameters [case add_input_load]]]
+    misses [run_composed $ac two_pole add_input_load] [input_figures $p]
+} -result {}
+
+test ac-input-load-swapped {input current and conductance, the larger current at inn} -body {
+    set p [dict merge [parameters [case two_pole]] [parameters [case add_input_load_swapped]]]
+    misses [run_composed $ac two_pole add_input_load_swapped] [input_figures $p]
+} -result {}
+
+# The value of a two-terminal element of a deck, such as "rfa kb in 1meg"
+proc element {deck name} {
+    if {![regexp -line "^$name\\s+\\S+\\s+\\S+\\s+(\\S+)\\s*\$" [lathe::read_file $deck] -> value]} {
+        error "$deck has no element $name"
+    }
+    return [number $value]
+}
+
+# Common mode of the stage-1 outputs v1 and of the outputs vo, both from vcm,
+# with DC currents i1 and i2 into each. The servo's divider, rfa over rib,
+# loads each output with gf and puts the inputs at vo / 2, so
+# v1 = (i1 - I1 tanh(gm1 vo / 2 I1)) / (g1 + gcm1) and
+# vo = (i2 - I2 tanh(gm2 v1 / I2)) / (g2 + gcm2 + gf). The loop through both
+# is about 0.05, so the iteration converges.
+proc cm_figures {p} {
+    global ac
+    dict with p {}
+    set gf [expr {1 / ([element $ac rfa] + [element $ac rib])}]
+    set output 0.0
+    for {set i 0} {$i < 100} {incr i} {
+        set first [expr {($stage1_cm_current - $current1 * tanh($gm1 * $output / 2 / $current1))
+            / ($g1 + $gcm1)}]
+        set output [expr {($stage2_cm_current - $current2 * tanh($gm2 * $first / $current2))
+            / ($g2 + $gcm2 + $gf)}]
+    }
+    set worst [expr {max(abs($first), abs($output)) * 1e3}]
+    return [list cm1_error_mv [expr {$first * 1e3}] [expr {0.002 * abs($first) * 1e3}] \
+        cm2_error_mv [expr {$output * 1e3}] [expr {0.002 * abs($output) * 1e3}] \
+        startup_cm_error_mv [expr {abs($output) * 1e3}] [expr {0.002 * abs($output) * 1e3}] \
+        cm_error_mv $worst [expr {0.002 * $worst}]]
+}
+
+test ac-cm-stage1 {common-mode errors where stage 1 has the larger} -body {
+    set p [dict merge [parameters [case two_pole]] [parameters [case add_cm_stage1]]]
+    misses [run_composed $ac two_pole add_cm_stage1] [cm_figures $p]
+} -result {}
+
+test ac-cm-stage2 {common-mode errors where stage 2 has the larger} -body {
+    set p [dict merge [parameters [case two_pole]] [parameters [case add_cm_stage2]]]
+    misses [run_composed $ac two_pole add_cm_stage2] [cm_figures $p]
+} -result {}
+
+# A common mode that rings after start-up but sits at vcm at the operating
+# point is caught by the start-up window alone
+test ac-cm-ringing {a ringing common mode sets the error through the start-up} -body {
+    set figures [run_composed $ac two_pole add_cm_ringing]
+    list [expr {[dict get $figures startup_cm_error_mv] > 30}] \
+        [expr {abs([dict get $figures cm2_error_mv]) < 1 && abs([dict get $figures cm1_error_mv]) < 1}] \
+        [expr {[dict get $figures cm_error_mv] == [dict get $figures startup_cm_error_mv]}]
+} -result {1 1 1}
 
 # Input noise density in nV/rtHz at 1 kHz of a two-pole stand-in with a
 # resistance in series with each input. Each stage conductance adds its

@@ -2,8 +2,8 @@
 .subckt integrator_ota vdd vss inp inn outp outn vcm ibias
 .param gm1=500u g1=10u c1=2.5p current1=10u
 .param gm2=2u g2=100n c2=45p current2=200n
-.param gcm1=1m gcm2=10u
-rbias ibias vss 600k
+.param gcm1=1m gcm2=10u bias_r=600k
+rbias ibias vss {bias_r}
 
 * stage 1
 b1a n1a vcm i = {current1} * tanh({gm1 / current1} * (v(inp) - v(vcm)))
