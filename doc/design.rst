@@ -357,8 +357,8 @@ CI runs on two cores. The times below were taken on this machine with nothing el
      - 3 s
      - under 1 min
    * - tests (make test)
-     - 76 cases
-     - 40 s in all
+     - 82 cases
+     - 30 s in all
      - 1 min
    * - DRC, LVS, extraction and LEF of the input pairs
      - 2 cells
