@@ -66,7 +66,7 @@ set cm1_error = "$&x"
 let x = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
 set cm2_error = "$&x"
 let x = (v(outp) - v(outn)) / 2 * 1e3
-set output_offset = "$&x"
+set held_offset = "$&x"
 let x = max(abs($cm1_error), abs($cm2_error))
 set cm_error = "$&x"
 let x = ($vdd_v - v(ibias) - 4 * boltz * (v(celsius) + 273.15) / echarge) * 1e3
@@ -187,6 +187,6 @@ echo "startup_v = $start"
 echo "startup_cm_error_mv = $startup_cm_error"
 echo "kick_plus_v = $plus"
 echo "kick_minus_v = $minus"
-echo "output_offset_mv = $output_offset"
+echo "output_offset_mv = $held_offset"
 .endc
 .end

@@ -57,9 +57,14 @@ proc folder {deck name} {
     return [file join $build [file rootname [file tail $deck]]_$name]
 }
 
-proc run {deck name} {
+# A bench on a stand-in, or on the stand-in with an addition put inside it
+proc run {deck name {addition ""}} {
     global temp vdd cload
-    return [lathe::simulate::bench $deck [list [case $name]] "" $temp $vdd $cload [folder $deck $name]]
+    if {$addition eq ""} {
+        return [lathe::simulate::bench $deck [list [case $name]] "" $temp $vdd $cload [folder $deck $name]]
+    }
+    return [lathe::simulate::bench $deck [list [composed $name $addition]] "" $temp $vdd $cload \
+        [folder $deck ${name}_$addition]]
 }
 
 proc run_log {deck name} {
@@ -79,12 +84,6 @@ proc composed {name addition} {
     set path [file join $build cells ${name}_$addition.spice]
     lathe::write_file $path [join $lines \n]\n
     return $path
-}
-
-proc run_composed {deck name addition} {
-    global temp vdd cload
-    return [lathe::simulate::bench $deck [list [composed $name $addition]] "" $temp $vdd $cload \
-        [folder $deck ${name}_$addition]]
 }
 
 # Each name, expected value and tolerance that the figures miss
@@ -216,12 +215,12 @@ proc input_figures {p} {
 
 test ac-input-load {input current and conductance, the larger current at inp} -body {
     set p [dict merge [parameters [case two_pole]] [parameters [case add_input_load]]]
-    misses [run_composed $ac two_pole add_input_load] [input_figures $p]
+    misses [run $ac two_pole add_input_load] [input_figures $p]
 } -result {}
 
 test ac-input-load-swapped {input current and conductance, the larger current at inn} -body {
     set p [dict merge [parameters [case two_pole]] [parameters [case add_input_load_swapped]]]
-    misses [run_composed $ac two_pole add_input_load_swapped] [input_figures $p]
+    misses [run $ac two_pole add_input_load_swapped] [input_figures $p]
 } -result {}
 
 # The value of a two-terminal element of a deck, such as "rfa kb in 1meg"
@@ -258,18 +257,18 @@ proc cm_figures {p} {
 
 test ac-cm-stage1 {common-mode errors where stage 1 has the larger} -body {
     set p [dict merge [parameters [case two_pole]] [parameters [case add_cm_stage1]]]
-    misses [run_composed $ac two_pole add_cm_stage1] [cm_figures $p]
+    misses [run $ac two_pole add_cm_stage1] [cm_figures $p]
 } -result {}
 
 test ac-cm-stage2 {common-mode errors where stage 2 has the larger} -body {
     set p [dict merge [parameters [case two_pole]] [parameters [case add_cm_stage2]]]
-    misses [run_composed $ac two_pole add_cm_stage2] [cm_figures $p]
+    misses [run $ac two_pole add_cm_stage2] [cm_figures $p]
 } -result {}
 
 # A common mode that rings after start-up but sits at vcm at the operating
 # point is caught by the start-up window alone
 test ac-cm-ringing {a ringing common mode sets the error through the start-up} -body {
-    set figures [run_composed $ac two_pole add_cm_ringing]
+    set figures [run $ac two_pole add_cm_ringing]
     list [expr {[dict get $figures startup_cm_error_mv] > 30}] \
         [expr {abs([dict get $figures cm2_error_mv]) < 1 && abs([dict get $figures cm1_error_mv]) < 1}] \
         [expr {[dict get $figures cm_error_mv] == [dict get $figures startup_cm_error_mv]}]

@@ -52,7 +52,7 @@ proc lathe::simulate::bench {deck cells section temp vdd cload folder} {
             lathe::fail [list FIGURE $name] "$deck printed no $name: see $folder/run.log"
         }
         set value [string trim [lindex $values end]]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]
+        if {![lathe::config::is_number $value]
                 || ![dict exists $figures $name] || [dict get $figures $name] ne $value} {
             lathe::fail [list FIGURE $name] "$deck printed $name = '$value', not a number: see $folder/run.log"
         }
