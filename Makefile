@@ -4,9 +4,13 @@ BUILD ?= build
 CELL = integrator_ota
 OUT = $(BUILD)/$(CELL)
 TOOL = tclsh bin/lathe-body
-LIBRARY = $(wildcard lib/lathe/*.tcl)
+LIBRARY = $(filter-out lib/lathe/rings.tcl,$(wildcard lib/lathe/*.tcl))
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout magic window test signoff clean
+# Input pairs of the guard-ring check: cell and the prefix of its devices
+RING_PAIRS = input_pair_1 M1 input_pair_2 M2
+
+.PHONY: all netlist layout magic window check-rings test signoff clean
 all: netlist magic
 
 netlist: $(OUT)/$(CELL).spice
@@ -17,12 +21,20 @@ layout: $(OUT)/draw.tcl
 $(OUT)/draw.tcl: $(CONFIG) $(LIBRARY)
 	$(TOOL) layout $(CONFIG) -build $(BUILD)
 
-magic: $(OUT)/input_pair_1.gds
-$(OUT)/input_pair_1.gds: $(OUT)/draw.tcl
+magic: $(OUT)/$(CELL).gds
+$(OUT)/$(CELL).gds: $(OUT)/draw.tcl
 	$(TOOL) magic $(CONFIG) -build $(BUILD)
 
 window:
 	$(TOOL) window $(CONFIG) -build $(BUILD)
+
+# The check prints a line for each pair, and Magic's exit status is the verdict
+check-rings: $(OUT)/$(CELL).gds
+	rm -rf $(OUT)/rings && mkdir -p $(OUT)/rings
+	cd $(OUT)/rings && RINGS_LAYOUT=$(abspath $(OUT))/$(CELL).gds RINGS_CELL=$(CELL) \
+		RINGS_PAIRS="$(RING_PAIRS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+		$(abspath lib/lathe/rings.tcl) < /dev/null > magic.log 2>&1; \
+		status=$$?; grep '^rings:\|^Error' magic.log; exit $$status
 
 test:
 	tclsh tests/all.tcl

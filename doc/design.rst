@@ -16,7 +16,7 @@ Each stage has its own common-mode loop, which drives that stage's pfet gate nod
 
 - The first stage of the loop compares the current of two sense pfets, whose bodies are the stage's outputs, with that of two reference pfets, whose bodies are on vcm. The reference current sets the nfet diode MD, and its mirror MO pulls the sense node err down.
 - err drives the gate of the nfet MN, which pulls the pfet gate node down against the diode-connected pfet MP.
-- CM in series with RM takes err to vss.
+- RM in series with CM takes err to vss. CM sits on the vss side, so that the parasitic capacitance of its bottom plate, which lies over the M4 rows in the layout, is shorted to vss and adds no pole with RM.
 
 err is the loop's only high-impedance node, so the loop integrates there and holds the outputs at vcm with 24 to 53 dB of DC loop gain. MP keeps the pfet gate node at a low impedance. RM and CM put a zero near 60 kHz, below the crossover of 47 to 430 kHz, so the loop falls at close to one pole where it crosses. MP is short (L = 0.5 um) so that its gate adds little to the large gate capacitance of the main pfets. MN is wide because at -30 C it needs the most gate voltage, and err must stay about 70 mV below vdd there to keep the sense pfets out of triode. The pfets of the loops take their gate, vbc, from the diode-connected replica MRP, which carries a mirror of ibias through MRN. So their current density follows the main devices at every corner.
 
@@ -174,6 +174,48 @@ Three designs of the loop were tried. The figures of the first two come from a s
      - At least 53 degrees in both loops at all 45 points of the sign-off. The transients settle at 44 of them.
 
 At sf, -30 C and 0.55 V the third design still fails. The pfets sit at the ceiling of the pfet gate window, so both pfet gate nodes come within 20 mV of vss and MN works in triode. The loops keep their margin but fall to 24 and 30 dB of DC gain and 47 and 55 kHz of crossover, while the unity-gain frequency of the differential gain is above 200 kHz. In the transient benches the feedback network feeds the common mode back with the same sign (second review, case 1), and the slow loops cannot hold it, so the output common mode oscillates. Moving the density down by more fingers in M1 (32 and 36 in place of 26) raised vbp1 by only 15 mV and did not stop the oscillation, because the gate moves by n Vt ln of the width ratio. The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures.
+
+Layout
+------
+
+The layout step writes build/integrator_ota/draw.tcl, a Magic script, and batch Magic draws from it the input-pair cells, the block integrator_ota and its bench view integrator_ota_cm_open. Every device comes from Magic's sky130 generators, and the tool places and routes them. Magic writes the GDS and an abstract LEF of each cell into build/integrator_ota, and the block's LEF is committed as cells/integrator_ota.lef.
+
+The block is built in rows from the bottom, all as wide as the wider input pair. The capacitors lie over the rows of M4, whose risers are kept at their left ends for that reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Devices
+     - Arrangement
+   * - 1 and 2
+     - M1 and M2, in the cells input_pair_1 and input_pair_2
+     - four halves in four n-wells, A B B A, with a dummy in its own well at each end, and a closed substrate ring round the pair
+   * - 3 to 10
+     - M4, and over it Cc and CM
+     - one piece of 35 fingers in each row, a b b a a b b a from the bottom. The four MIM units lie over these rows
+   * - 11 and 12
+     - M3
+     - 30 fingers of M3a, then 30 of M3b
+   * - 13
+     - Rc, RM1 and RM2
+     - res_xhigh_po drawn as snakes of 6 and 48 segments
+   * - 14
+     - MB and MRN, and MD1, MO1 and MN1 of the stage-1 loop
+     - each nfet in its own p-tap ring
+   * - 15
+     - MD2, MO2 and MN2, then M7 and M5
+     - M7 and M5 each in four halves, A B B A, every half in its own n-well
+   * - 16
+     - M8 and M6
+     - the same as M7 and M5
+   * - 17
+     - MRP, MS, MR and MP of both loops
+     - each pfet in its own n-well
+
+Each transistor carries its drain and source on two m2 tracks over its diffusion, its gate on an m1 bar over the upper gate contacts, and a strap on m2 over the lower line of its tap ring, which ties an n-well to its body net or a p-tap ring to vss. From each terminal an m3 riser goes to an m4 bus of its net over the same row. The buses of a net meet on a vertical m3 spine at the left of the rows. Each port, and n1a and n1b, is labelled on its spine along its whole length. Every riser of a row has its own x, one pitch of 0.7 um from the next, so no two nets cross on one layer. The capacitors' risers join the buses of the first M3 row. The bottom plate of each Cc is on its output, as the plan asks, and that of each CM is on vss.
+
+Magic's extraction reports the length of a res_xhigh_po snake as the drawn segments plus 1.2 um for the heads and 0.13 um for each bend, which was measured on snakes of 2, 8 and 16 segments. The tool draws each segment so that the extracted length is the sized one. Magic writes the resistor's marker layer only into the first GDS of a session that holds the resistor, so the magic step draws the block and its bench view in two Magic runs.
 
 Figures of the schematic
 ------------------------

@@ -1,7 +1,7 @@
 Design review of the integrator OTA
 ===================================
 
-This table follows the project's design review of the plan. Each finding is given with its failing case, its severity, the fix and the test or run that covers it. Where the covering test comes with a later part, the item stands in signoff/pending under the key given here. The second part of the table holds the cases of the second review of the plan that held for it.
+This table follows the project's design review of the plan. Each finding is given with its failing case, its severity, the fix and the test or run that covers it. Where the covering test comes with a later part, the item stands in signoff/pending under the key given here. The second part of the table holds the cases of the second review of the plan that held for it. Since the whole block is laid out (issue 3), every row named here runs on the extracted layout at every point of the locked file, and the schematic is no longer signed off.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - Every pfet took its current from a diode replica with the gate kept 100 mV from the rails, and no W/L fits both the slow cold and the fast hot corner.
      - blocks sign-off
      - The nfet loads and sinks mirror ibias, and each stage's common-mode loop drives its pfet gate over the whole supply. The window is measured with one-finger probes before sizing (doc/reports/pfet_window.rst), and the starting sizing puts each stage's current density inside it.
-     - tests/window.test runs the three corners at the length of M1 and prints the window. The rows supply_current_ua and ugf_khz run on the schematic at those corners. The solver's own window check comes with the solver (lathe-body:size).
+     - tests/window.test runs the three corners at the length of M1 and prints the window. The rows supply_current_ua and ugf_khz run on the extracted layout at those corners. The solver's own window check comes with the solver (lathe-body:size).
    * - 2
      - With M5's gate on vss, node x follows the whole pfet threshold spread, so a stage latches cold and loses gain hot.
      - blocks sign-off
      - M5 and M7 share their gate, and so do M6 and M8. At tt, 27 C and 0.6 V, M7 runs at 30 mV and M8 at 34 mV.
-     - The rows latch and gain_db on the schematic at tt, -30 C, 0.55 V and fs, 70 C, 0.65 V. The solver test that holds VSD7 against ngspice comes with the solver (lathe-body:size).
+     - The rows latch and gain_db on the extracted layout at tt, -30 C, 0.55 V and fs, 70 C, 0.65 V. The solver test that holds VSD7 against ngspice comes with the solver (lathe-body:size).
    * - 3
      - The tables' 50 mV VDS grid and linear interpolation overstate gds7 by 1.64 times.
      - blocks the tool
@@ -39,12 +39,12 @@ First review
      - The swept finger had no junction geometry, so the forward-biased wells on n1a were missing at 70 C.
      - breaks gain_db at 70 C
      - Every finger in the netlist carries the generator's junction geometry, so the schematic runs include the junctions. The tables save them in issue 4.
-     - gain_db on the schematic at 70 C and 0.65 V. The hot prediction points come with the prediction check (lathe-body:predict).
+     - gain_db on the extracted layout at 70 C and 0.65 V. The hot prediction points come with the prediction check (lathe-body:predict).
    * - 6
      - The stage-2 input bodies put the pole 1/(Rc C1) below the unity-gain frequency.
      - breaks phase_margin_deg
      - The starting sizing draws M2 at 25 nA per square, which keeps C1 near 0.5 pF. With Rc of 184 kOhm the pole lies near 1.7 MHz (doc/design.rst).
-     - phase_margin_deg on the schematic at 70 C. The solver's check of the pole at every corner comes with the solver (lathe-body:size).
+     - phase_margin_deg on the extracted layout at 70 C, where the layout adds its wiring to C1. The fault cc_fifth cuts Cc to a fifth and must fail that row. The solver's check of the pole at every corner comes with the solver (lathe-body:size).
    * - 7
      - A 160-sample mismatch fault on one core would run for 20 minutes alone.
      - threatens the CI limit
@@ -67,15 +67,15 @@ The five cases below were found by reading the plan. Each was tried with the sho
    * - 1
      - The outputs can run away together, and no row looked at the common mode of a transient. The shortest run showed more than the case claimed. The start-up transient of benches/ac.sp, with only resistive feedback, ended with the output common mode swinging from rail to rail, because the common-mode loops of the first starting sizing were unstable on their own.
      - The loops were redesigned (doc/design.rst, Circuit). benches/cm_loop.sp opens each loop at the gate of its MN in a bench view of the netlist and measures its margin by Middlebrook's injection (row cm_loop_pm_deg). benches/integrator.sp runs the OTA in the integrator's capacitive feedback after a reset, kicks the common mode by 50 mV and reads the output common mode 90 us later (row integrator_cm_error_mv). benches/ac.sp takes the worse of the operating point and the end of the start-up into cm_error_mv.
-     - Still open. Both loops keep at least 53 degrees at every corner, but at sf, -30 C and 0.55 V the pfet gate nodes sit within 20 mV of vss, the loops lose most of their gain, and the common mode oscillates in both transient benches. The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures.
+     - Still open. On the extracted layout both loops keep at least 52.6 degrees at every point, but at sf, -30 C and 0.55 V the pfet gate nodes sit within 20 mV of vss, the loops lose most of their gain, and the common mode oscillates in both transient benches (257 and 252 mV). The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures, and issue 8 replaces the bias.
    * - 2
      - The plan gave no ibias pin voltage, and an ideal 0.5 uA source hides a pin too close to vdd.
      - The port table of doc/design.rst states a maximum pin voltage of vdd - 4 Vt, and the row ibias_headroom_mv holds it at every corner. The mirror input is drawn wide enough that the pin keeps at least 13 mV beyond the 4 Vt at every corner.
-     - Fixed, met on the schematic.
+     - Fixed, met on the extracted layout.
    * - 3
      - Gain and the stage-sign test were judged only with the outputs balanced.
      - The port table states the integrator's output swing, 100 mV on each output either side of vcm. benches/ac.sp takes output_offset, which moves the DC servo's operating point there, and the rows swing_gain_db and swing_latch apply the limits of gain_db and latch at both ends at -30 and 70 C and 0.55 and 0.65 V.
-     - Still open. No stage changes sign, but the gain falls to 40 dB at the ends of the swing at fs, 70 C and 0.55 V. Stage 2 carries the loss, its gain falling from about 17 to between 4.3 and 6.5 at 0.55 V. swing_gain_db stands in signoff/pending with its figure, for the solver to size against.
+     - Still open. No stage changes sign, but on the extracted layout the gain falls to 40.0 dB at the ends of the swing at fs, 70 C and 0.55 V. Stage 2 carries the loss, its gain falling from about 17 to between 4.3 and 6.5 at 0.55 V. swing_gain_db stands in signoff/pending with its figure, for the solver to size against.
    * - 4
      - The forward-biased input wells draw current, and the ac bench's inductors supply it.
      - benches/ac.sp prints input_current_na and input_conductance_ns, and two project rows limit them from a 2 pF sampling node and a 50 us hold. In benches/integrator.sp the input common mode ends 33 mV from vcm at fs, 70 C and 0.65 V, against 19 mV at tt, 27 C and 0.6 V, where the kick alone sets it.

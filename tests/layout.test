@@ -215,15 +215,105 @@ test magic-1.4 {the magic step needs draw.tcl} -body {
     lrange [dict get $options -errorcode] 0 1
 } -result {LATHE FILE}
 
-test magic-2.1 {batch Magic draws both pairs with their pins} -body {
+test magic-2.1 {batch Magic draws the pairs and both views of the block with their pins} -body {
     set build [file join $scratch real]
     file delete -force $build
     set config [resized m2 4 0.35]
     lathe::layout::write $config $build
     set written [lathe::magic::draw $config $build]
-    set lef [lathe::read_file [file join $build integrator_ota input_pair_2.lef]]
-    set pins [lmap {-> name} [regexp -all -inline -line {^\s*PIN (\w+)} $lef] {set name}]
-    list [lmap file $written {file tail $file}] $pins
-} -result {{input_pair_1.gds input_pair_1.lef input_pair_2.gds input_pair_2.lef} {vdd vss gate well_a well_b drain_a drain_b}}
+    set pins {}
+    foreach cell {input_pair_2 integrator_ota} {
+        set lef [lathe::read_file [file join $build integrator_ota $cell.lef]]
+        lappend pins [lmap {-> name} [regexp -all -inline -line {^\s*PIN (\w+)} $lef] {set name}]
+    }
+    list [lmap file $written {file tail $file}] {*}$pins
+} -result {{input_pair_1.gds input_pair_1.lef input_pair_2.gds input_pair_2.lef integrator_ota.gds integrator_ota.lef integrator_ota_cm_open.gds integrator_ota_cm_open.lef} {vdd vss gate well_a well_b drain_a drain_b} {vdd vss inp inn outp outn vcm ibias}}
+
+
+test block-1.1 {every riser of the shipped block lies in its range, one pitch from the next in its row} -body {
+    set plan [lathe::block::plan [shipped]]
+    set bad {}
+    set rows [dict create]
+    foreach riser [dict get $plan risers] {
+        lassign $riser net kind x low high
+        if {$x < $low - 1e-6 || $x > $high + 1e-6} {
+            lappend bad "$net at $x outside $low $high"
+        }
+    }
+
+    # Risers that share a stretch of height must stand a pitch apart
+    set spans [lmap riser [dict get $plan risers] {
+        lassign $riser net kind x low high y1 y2 bus
+        list $x [expr {min($y1, $y2, $bus)}] [expr {max($y1, $y2, $bus)}]
+    }]
+    set spans [lsort -real -index 0 $spans]
+    for {set i 0} {$i < [llength $spans]} {incr i} {
+        lassign [lindex $spans $i] x1 low1 high1
+        for {set j [expr {$i + 1}]} {$j < [llength $spans]} {incr j} {
+            lassign [lindex $spans $j] x2 low2 high2
+            if {$x2 - $x1 >= $lathe::block::pitch - 1e-6} {
+                break
+            }
+            if {$low2 < $high1 + 1 && $low1 < $high2 + 1} {
+                lappend bad "risers at $x1 and $x2"
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test block-1.2 {the shipped block fits the area of its configuration, and every port is a pin in order} -body {
+    set config [shipped]
+    set plan [lathe::block::plan $config]
+    list [expr {[lathe::block::area $plan] < [dict get $config area_max_um2]}] \
+        [lmap label [dict get $plan labels] {expr {[lindex $label 1] ? [lindex $label 0] : [continue]}}]
+} -result {1 {vdd vss inp inn outp outn vcm ibias}}
+
+test block-1.3 {the bench view brings both sides of each loop break out as pins} -body {
+    set plan [lathe::block::plan [shipped] 1]
+    lmap label [dict get $plan labels] {expr {[lindex $label 1] > 8 ? [lindex $label 0] : [continue]}}
+} -result {err1 gate1 err2 gate2}
+
+test block-1.4 {each MN gate lies on the loop break in the bench view and on err in the block} -body {
+    set gates {}
+    foreach open {0 1} {
+        foreach item [dict get [lathe::block::plan [shipped] $open] items] {
+            if {[string match MN* [dict get $item name]]} {
+                lappend gates [lindex [dict get $item nodes] 1]
+            }
+        }
+    }
+    set gates
+} -result {err1 err2 gate1 gate2}
+
+# Extraction reports 1.2 um for the heads and 0.13 um for each bend of a snake,
+# measured on Magic's extraction of 2, 8 and 16 segments. The generator takes
+# segments on a 10 nm grid, which leaves up to 0.12 % on 48 segments.
+test block-2.1 {the snakes come out within 0.5 % of the sized length after extraction} -body {
+    set config [shipped]
+    lmap role {rc rm1} {
+        set item [lathe::block::resistor $config $role X {a b vss}]
+        set extracted [expr {[dict get $item segments] * [dict get $item length] + 1.2 + 0.13 * ([dict get $item segments] - 1)}]
+        expr {abs($extracted / [dict get $config sizing $role l] - 1) < 0.005}
+    }
+} -result {1 1}
+
+test block-2.2 {a resistor wider than the drawn 0.35 um is refused} -body {
+    set config [shipped]
+    dict set config sizing rc w 0.69
+    catch {lathe::block::plan $config} message options
+    list [lrange [dict get $options -errorcode] 0 1] [string match {*0.35 um*} $message]
+} -result {{LATHE CONFIG} 1}
+
+test block-2.3 {capacitors that do not fit over the stack are refused} -body {
+    set config [shipped]
+    dict set config sizing cc units 2
+    catch {lathe::block::plan $config} message options
+    list [lrange [dict get $options -errorcode] 0 1] [string match {*past the row width*} $message]
+} -result {{LATHE LAYOUT} 1}
+
+test block-2.4 {a stack is split into pieces that differ by at most one finger} -body {
+    list [lathe::block::pieces 140 37] [lathe::block::pieces 30 37] [lathe::block::pieces 7 3]
+} -result {{35 35 35 35} 30 {3 2 2}}
 
 cleanupTests

@@ -1,4 +1,4 @@
-# The layout step: a Magic script that draws the input pairs
+# The layout step: a Magic script that draws the input pairs and the block
 
 namespace eval lathe::layout {
     variable generator sky130::sky130_fd_pr__pfet_01v8_lvt
@@ -33,13 +33,19 @@ namespace eval lathe::layout {
 
     # End of draw.tcl, which fails Magic on the first error
     variable closing {
-foreach cell {@CELLS@} {
+# Magic writes the xhigh_po marker of a resistor only into the first GDS of a
+# session that holds it, so each block is drawn in a Magic run of its own
+set cells {@CELLS@}
+if {[info exists env(LATHE_CELLS)]} {
+    set cells $env(LATHE_CELLS)
+}
+foreach cell $cells {
     if {[catch {draw_$cell} message]} {
         puts stderr "Error: $cell: $message"
         exit 1
     }
 }
-puts "draw.tcl: drew @CELLS@"
+puts "draw.tcl: drew $cells"
 quit -noprompt
 }
 
@@ -85,6 +91,50 @@ proc device {name fingers l w x y width height} {
     if {abs([lindex $drawn 0] - $width) > 0.001 || abs([lindex $drawn 1] - $height) > 0.001} {
         error "the generator drew the tap ring of $name [join $drawn { by }] um, not $width by $height um"
     }
+}
+
+# Any generated device, with the lower left of its tap ring (or of a MIM's
+# fixed box) on x and y
+proc generate {generator name x y width height args} {
+    area $x $y $x $y
+    magic::gencell $generator $name {*}$args
+    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] x1 y1 x2 y2
+    set drawn [list [magic::i2u [expr {$x2 - $x1}]] [magic::i2u [expr {$y2 - $y1}]]]
+    if {abs([lindex $drawn 0] - $width) > 0.001 || abs([lindex $drawn 1] - $height) > 0.001} {
+        error "the generator drew $name [join $drawn { by }] um, not $width by $height um"
+    }
+}
+
+proc transistor {generator name fingers l w x y width height} {
+    generate $generator $name $x $y $width $height w $w l $l nf $fingers m 1 \
+        guard 1 full_metal 1 topc 1 botc 1 viasrc 100 viadrn 100 viagate 100 \
+        viagt 100 viagb 100 viagl 0 viagr 0
+}
+
+proc resistor {generator name length segments x y width height} {
+    generate $generator $name $x $y $width $height w 0.35 l $length nx $segments \
+        snake 1 guard 1 full_metal 1
+}
+
+proc capacitor {generator name w l x y width height} {
+    generate $generator $name $x $y $width $height w $w l $l
+}
+
+proc subcell {cell x y} {
+    area $x $y $x $y
+    getcell $cell
+    identify ${cell}_0
+}
+
+# Metal 1 and via1 over a track between y1 and y2
+proc contact {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
 }
 
 # Metal 1 runs 0.03 um past each via along its wire, so that via.5a holds
@@ -147,9 +197,10 @@ proc pin {name index use layer x1 y1 x2 y2} {
     port use $use
 }
 
+# The LEF is an abstract: the port labels as pins, everything else obstruction
 proc finish {cell} {
     gds write $cell
-    lef write $cell
+    lef write $cell -hide
 }
 }
 }
@@ -432,17 +483,26 @@ proc lathe::layout::pair_script {plan} {
     return [join $lines \n]
 }
 
+# Cells that draw.tcl draws, subcells first
+proc lathe::layout::cells {config} {
+    set cell [dict get $config name]
+    return [list {*}[lathe::netlist::pair_cells] $cell ${cell}_cm_open]
+}
+
 # The whole of draw.tcl
 proc lathe::layout::script {config} {
     variable generator
     variable preamble
     variable closing
     variable guard_width
-    set cells [lathe::netlist::pair_cells]
-    set text "# [join $cells { and }] written by lathe-body from configuration [dict get $config source]\n"
+    set cells [cells $config]
+    set text "# [join $cells {, }] written by lathe-body from configuration [dict get $config source]\n"
     append text [string map [list @GENERATOR@ $generator @GUARD@ $guard_width] $preamble]
-    foreach pair $cells {
+    foreach pair [lathe::netlist::pair_cells] {
         append text \n [pair_script [plan $config $pair]] \n
+    }
+    foreach open {0 1} {
+        append text \n [lathe::block::script [lathe::block::plan $config $open]] \n
     }
     append text [string map [list @CELLS@ $cells] $closing]
     return $text

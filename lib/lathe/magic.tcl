@@ -4,29 +4,40 @@ namespace eval lathe::magic {
     variable rcfile {sky130A libs.tech magic sky130A.magicrc}
 }
 
-proc lathe::magic::outputs {} {
+# Magic runs: the folder, the cells drawn, and the cells written
+proc lathe::magic::runs {config} {
+    set pairs [lathe::netlist::pair_cells]
+    set cell [dict get $config name]
+    return [list . [list {*}$pairs $cell] [list {*}$pairs $cell] \
+        cm_open [list {*}$pairs ${cell}_cm_open] [list ${cell}_cm_open]]
+}
+
+proc lathe::magic::outputs {config} {
     set files {}
-    foreach cell [lathe::netlist::pair_cells] {
-        lappend files $cell.gds $cell.lef
+    foreach {folder drawn written} [runs $config] {
+        foreach cell $written {
+            lappend files [file join $folder $cell.gds] [file join $folder $cell.lef]
+        }
     }
     return $files
 }
 
-# Run one Magic script in folder and return its log. A non-zero exit, an error
-# line or a missing output fails.
-proc lathe::magic::run {folder script outputs} {
+# Run draw.tcl in folder for cells and return its log. A non-zero exit, an
+# error line or a missing output fails.
+proc lathe::magic::run {folder script cells outputs} {
     variable rcfile
     set rc [file join [lathe::pdk_root] {*}$rcfile]
     if {![file readable $rc]} {
         lathe::fail [list MAGIC $rc] "no Magic startup file at $rc"
     }
+    file mkdir $folder
     set log [file join $folder magic.log]
     foreach file $outputs {
         file delete -force [file join $folder $file]
     }
     set status [catch {
-        exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" < /dev/null > magic.log 2>&1} \
-            sh $folder $rc [file tail $script]
+        exec env LATHE_CELLS=$cells sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" < /dev/null > magic.log 2>&1} \
+            sh $folder $rc [file normalize $script]
     }]
     set text [lathe::read_file $log]
     foreach line [split $text \n] {
@@ -51,6 +62,15 @@ proc lathe::magic::draw {config build} {
     if {![file readable $script]} {
         lathe::fail [list FILE $script] "no $script: run the layout step first"
     }
-    run $folder $script [outputs]
-    return [lmap file [outputs] {file join $folder $file}]
+    set written {}
+    foreach {place drawn cells} [runs $config] {
+        set outputs {}
+        foreach cell $cells {
+            lappend outputs $cell.gds $cell.lef
+        }
+        set run_folder [file normalize [file join $folder $place]]
+        run $run_folder $script $drawn $outputs
+        lappend written {*}[lmap file $outputs {file join $run_folder $file}]
+    }
+    return $written
 }

@@ -34,16 +34,16 @@ namespace eval lathe::netlist {
         mo1 nfet {MO1 {err1 ref1 vss vss}}
         mn1 nfet {MN1 {vbp1 err1 vss vss}}
         mp1 pfet {MP1 {vbp1 vbp1 vdd vcm}}
-        cm1 cap  {CM1 {err1 zm1}}
-        rm1 res  {RM1 {zm1 vss vss}}
+        cm1 cap  {CM1 {zm1 vss}}
+        rm1 res  {RM1 {err1 zm1 vss}}
         ms2 pfet {MS2a {err2 vbc vdd outp} MS2b {err2 vbc vdd outn}}
         mr2 pfet {MR2a {ref2 vbc vdd vcm}  MR2b {ref2 vbc vdd vcm}}
         md2 nfet {MD2 {ref2 ref2 vss vss}}
         mo2 nfet {MO2 {err2 ref2 vss vss}}
         mn2 nfet {MN2 {vbp2 err2 vss vss}}
         mp2 pfet {MP2 {vbp2 vbp2 vdd vcm}}
-        cm2 cap  {CM2 {err2 zm2}}
-        rm2 res  {RM2 {zm2 vss vss}}
+        cm2 cap  {CM2 {zm2 vss}}
+        rm2 res  {RM2 {err2 zm2 vss}}
     }
 
     # The common-mode loops of the bench view: each loop opens at the gate of

@@ -1,13 +1,14 @@
 # lathe-body
 
-lathe-body is a Tcl tool that sizes and draws a 0.6 V bulk-driven pseudo-differential OTA for the switched-capacitor integrators of a delta-sigma modulator, on SKY130 with nfet_01v8_lvt and pfet_01v8_lvt. From a configuration it writes the transistor netlist of the OTA and a Magic Tcl script that draws its cells with the kit's device generators, and batch Magic turns that script into GDS and LEF. The design follows "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), and doc/design.rst describes it.
+lathe-body is a Tcl tool that sizes and draws a 0.6 V bulk-driven pseudo-differential OTA for the switched-capacitor integrators of a delta-sigma modulator, on SKY130 with nfet_01v8_lvt and pfet_01v8_lvt. From a configuration it writes the transistor netlist of the OTA and a Magic Tcl script that draws the whole block with the kit's device generators, and batch Magic turns that script into GDS and LEF. The design follows "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), and doc/design.rst describes it.
 
 ## Commands
 
 | Command | What it does |
 | --- | --- |
-| `make` | runs the main job on configs/modulator_integrator.tcl: the netlist, the layout script and the Magic cells, in build/ |
+| `make` | runs the main job on configs/modulator_integrator.tcl: the netlist, the layout script, and the block's GDS and LEF from Magic, in build/ |
 | `make test` | runs every test (`tclsh tests/all.tcl`), which ends with `tests: N passed, N failed` |
+| `make check-rings` | checks in the built layout that a closed substrate ring surrounds each input pair, and prints a line for each pair |
 
 On a machine of this kind the two commands need no other set-up. The steps can also be run one at a time, as `tclsh bin/lathe-body STEP configs/modulator_integrator.tcl` with STEP one of netlist, layout, magic, window and run.
 
@@ -23,7 +24,7 @@ On a machine of this kind the two commands need no other set-up. The steps can a
 
 The sign-off is `signoff run signoff/integrator_ota.toml`, run on what `make` has just built. It reads signoff/integrator_ota.limits.toml, the project's copy of the locked specification, through signoff/integrator_ota.toml. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every figure that is not met and every part that is not built yet, with its reason.
 
-.ci/run installs what it uses, builds everything from source, runs `make test` and the whole sign-off, and prints signoff/pending.
+.ci/run installs what it uses, builds everything from source, runs the guard-ring check, `make test` and the whole sign-off, and prints signoff/pending.
 
 ## Repository
 
@@ -33,7 +34,7 @@ The sign-off is `signoff run signoff/integrator_ota.toml`, run on what `make` ha
 | lib/lathe/ | the Tcl package, one file for each step |
 | configs/ | one configuration for each block |
 | benches/ | the ngspice benches and the window probes |
-| cells/ | committed small views (none yet) |
+| cells/ | committed small views: the block's LEF, which the sign-off holds equal to the one just built |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | tcltest files, tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted bugs |
 | doc/ | the design, the design review table and short reports |
