@@ -7,11 +7,19 @@ TOOL = tclsh bin/lathe-body
 LIBRARY = $(filter-out lib/lathe/rings.tcl,$(wildcard lib/lathe/*.tcl))
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# Kit sections of the device tables, one ngspice run each
+SECTIONS = tt ss ff sf fs
+TABLES = $(addprefix $(BUILD)/tables/,$(addsuffix .tbl,$(SECTIONS)))
+
 # Input pairs of the guard-ring check: cell and the prefix of its devices
 RING_PAIRS = input_pair_1 M1 input_pair_2 M2
 
-.PHONY: all netlist layout magic window check-rings test signoff clean
-all: netlist magic
+.PHONY: all tables netlist layout magic window check-rings test signoff clean
+all: tables netlist magic
+
+tables: $(TABLES)
+$(BUILD)/tables/%.tbl: $(CONFIG) lib/lathe/tables.tcl lib/lathe/common.tcl
+	$(TOOL) tables $(CONFIG) -build $(BUILD) -section $*
 
 netlist: $(OUT)/$(CELL).spice
 $(OUT)/$(CELL).spice: $(CONFIG) $(LIBRARY)

@@ -1,7 +1,7 @@
 Integrator OTA: design of the first cut
 =======================================
 
-The integrator OTA is the two-stage, pseudo-differential, bulk-driven amplifier of "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), moved to nfet_01v8_lvt and pfet_01v8_lvt of sky130A. It runs from 0.55 to 0.65 V between -30 and 70 C and drives 5 pF on each output. The configuration is configs/modulator_integrator.tcl, and its cell is integrator_ota. This document gives the circuit, the starting sizing with its hand calculation, the figures of the schematic, and the CI budget.
+The integrator OTA is the two-stage, pseudo-differential, bulk-driven amplifier of "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), moved to nfet_01v8_lvt and pfet_01v8_lvt of sky130A. It runs from 0.55 to 0.65 V between -30 and 70 C and drives 5 pF on each output. The configuration is configs/modulator_integrator.tcl, and its cell is integrator_ota. This document gives the circuit, the starting sizing with its hand calculation, the layout, the figures of the schematic and of the extracted layout, and the CI budget.
 
 Circuit
 -------
@@ -175,6 +175,35 @@ Three designs of the loop were tried. The figures of the first two come from a s
 
 At sf, -30 C and 0.55 V the third design still fails. The pfets sit at the ceiling of the pfet gate window, so both pfet gate nodes come within 20 mV of vss and MN works in triode. The loops keep their margin but fall to 24 and 30 dB of DC gain and 47 and 55 kHz of crossover, while the unity-gain frequency of the differential gain is above 200 kHz. In the transient benches the feedback network feeds the common mode back with the same sign (second review, case 1), and the slow loops cannot hold it, so the output common mode oscillates. Moving the density down by more fingers in M1 (32 and 36 in place of 26) raised vbp1 by only 15 mV and did not stop the oscillation, because the gate moves by n Vt ln of the width ratio. The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures.
 
+Device tables
+-------------
+
+The tables step sweeps nfet_01v8_lvt and pfet_01v8_lvt into build/tables/SECTION.tbl, one ngspice run for each kit section, each in its own folder under build/tables with one thread. The run loads the kit's combined model library once. One finger of each type at each L sits on the same three sources, and the pfets see the negated voltages, so that every figure is in the device's own polarity with forward body bias positive. The swept finger is the one that the layout draws at the end of a row, W = 2 um and nf = 1 with as = ad = 0.58 um2 and ps = pd = 4.58 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Values
+   * - temperature
+     - -30, 27 and 70 C
+   * - L
+     - 0.35, 0.5, 1, 2, 4 and 8 um
+   * - VBS
+     - -0.30 to 0.45 V in 50 mV
+   * - VGS
+     - 0 to 0.65 V in 25 mV
+   * - VDS
+     - 10 mV to 0.2 V in 10 mV, then to 0.65 V in 50 mV
+
+Each point saves id, gm, gmbs, gds, the signed vth, the junction currents ibd and ibs, the junction conductances gbd and gbs, and the capacitances cgg, cgs, cgd, cdd, cgb, capbd and capbs. A table starts with a header that names the kit, the section, the finger, the devices, the grid and the columns. One block follows for each device, temperature, L and VBS, with VGS outside VDS. Each block records the temperature that the run had, read from a resistor with a temperature coefficient in the same deck, and the loader refuses a block whose recorded temperature differs from its label by more than 0.5 C.
+
+The loader reads a table's header and finds its blocks, and reads a block's rows when they are first needed. It interpolates within one temperature and one L, and never extrapolates. Currents and conductances go by the logarithm of their size where all eight neighbours share a sign, and the other columns linearly. A point outside the grid fails with the error code LATHE TABLE OUTSIDE, which names the device, the section, the temperature, L and the coordinate, so that the solver can drop a candidate on it. A missing table, a truncated one, a garbled row and a table for another kit each fail with the file and the line.
+
+tests/tables.test builds small tables of four sections and holds them against ngspice. At VGS = 0.3 V, VDS = 0.1 V and VBS = 0.1 V, id, gm, gmbs, gds, vth, gbs and cgg of both devices agree with a direct operating point within 2 %. Halfway between grid points at VGS = 0.3125 V and VDS = 45 mV, gds agrees within 0.3 % for both devices. The three window corners at L = 2 um read back as 14.5, 4.91 and 28.1 nA per square, against the same figures in doc/reports/pfet_window.rst.
+
+`make -j 2 tables` built all five tables in 1 min 14 s on two cores of this machine. Each table is about 89 MB.
+
 Layout
 ------
 
@@ -217,170 +246,174 @@ Each transistor carries its drain and source on two m2 tracks over its diffusion
 
 Magic's extraction reports the length of a res_xhigh_po snake as the drawn segments plus 1.2 um for the heads and 0.13 um for each bend, which was measured on snakes of 2, 8 and 16 segments. The tool draws each segment so that the extracted length is the sized one. Magic writes the resistor's marker layer only into the first GDS of a session that holds the resistor, so the magic step draws the block and its bench view in two Magic runs.
 
-Figures of the schematic
-------------------------
+Figures of the schematic and the extracted layout
+-------------------------------------------------
 
-The figures below are those of `signoff run signoff/integrator_ota.toml -j 6` on the schematic of this sizing, which CI repeats. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at tt. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV.
+The extracted figures are those of `signoff run signoff/integrator_ota.toml -j 8` on this layout, which CI repeats. The schematic figures come from the same run on a copy of the configuration with no layout for the block, so that signoff held the schematic to every row. Both runs use the locked corners, whose slow sections take the resistors and capacitors high and whose fast sections take them low. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at tt. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV. The worst point is the one on the extracted layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Least
-     - Greatest
+     - Schematic
+     - Extracted layout
      - Worst at
-     - Status
+     - Status on the layout
    * - gain_db
      - at least 50 dB
-     - 50.8
-     - 61.1
+     - 50.8 to 61.1
+     - 50.8 to 61.1
      - ff, 70 C, 0.55 V
-     - met on the schematic
+     - met
    * - ugf_khz
      - at least 200 kHz
-     - 248
-     - 366
-     - fs, 70 C, 0.55 V
-     - met on the schematic
+     - 247 to 365
+     - 226 to 332
+     - ss, 70 C, 0.55 V
+     - met
    * - phase_margin_deg
      - at least 50 deg
-     - 66.9
-     - 76
+     - 59.7 to 83.4
+     - 54.1 to 76.4
      - fs, 70 C, 0.65 V
-     - met on the schematic
+     - met
    * - supply_current_ua
      - at most 25 uA
-     - 10.5
-     - 13.7
+     - 10.5 to 13.7
+     - 10.5 to 13.7
      - ff, -30 C, 0.55 V
-     - met on the schematic
+     - met
    * - latch
      - at most 0
-     - 0
-     - 0
-     - tt, -30 C, 0.55 V
-     - met on the schematic
-   * - mc_gain_db, -30 C, 0.55 V
+     - 0 to 0
+     - 0 to 0
+     - tt, 70 C, 0.65 V
+     - met
+   * - mc_gain_db_cold_low
      - at least 40 dB
-     - 50.9
-     - 53.3
-     - tt, -30 C, 0.55 V, sample 24
-     - met on the schematic
-   * - mc_gain_db, -30 C, 0.65 V
+     - 50.9 to 53.3
+     - 50.8 to 53.8
+     - tt, -30 C, 0.55 V, sample 21
+     - met
+   * - mc_gain_db_cold_high
      - at least 40 dB
-     - 57.7
-     - 61.7
+     - 57.7 to 61.7
+     - 56.5 to 63.3
      - tt, -30 C, 0.65 V, sample 19
-     - met on the schematic
-   * - mc_gain_db, 70 C, 0.55 V
+     - met
+   * - mc_gain_db_hot_low
      - at least 40 dB
-     - 49.5
-     - 52.7
-     - tt, 70 C, 0.55 V, sample 24
-     - met on the schematic
-   * - mc_gain_db, 70 C, 0.65 V
+     - 49.5 to 52.7
+     - 49.8 to 52.7
+     - tt, 70 C, 0.55 V, sample 21
+     - met
+   * - mc_gain_db_hot_high
      - at least 40 dB
-     - 55.9
-     - 61
+     - 55.9 to 61
+     - 55 to 62
      - tt, 70 C, 0.65 V, sample 19
-     - met on the schematic
-   * - mc_latch, -30 C, 0.55 V
+     - met
+   * - mc_latch_cold_low
      - at most 0
-     - 0
-     - 0
-     - tt, -30 C, 0.55 V, sample 1
-     - met on the schematic
-   * - mc_latch, -30 C, 0.65 V
+     - 0 to 0
+     - 0 to 0
+     - tt, -30 C, 0.55 V, sample 9
+     - met
+   * - mc_latch_cold_high
      - at most 0
-     - 0
-     - 0
-     - tt, -30 C, 0.65 V, sample 1
-     - met on the schematic
-   * - mc_latch, 70 C, 0.55 V
+     - 0 to 0
+     - 0 to 0
+     - tt, -30 C, 0.65 V, sample 9
+     - met
+   * - mc_latch_hot_low
      - at most 0
-     - 0
-     - 0
-     - tt, 70 C, 0.55 V, sample 1
-     - met on the schematic
-   * - mc_latch, 70 C, 0.65 V
+     - 0 to 0
+     - 0 to 0
+     - tt, 70 C, 0.55 V, sample 9
+     - met
+   * - mc_latch_hot_high
      - at most 0
-     - 0
-     - 0
-     - tt, 70 C, 0.65 V, sample 1
-     - met on the schematic
+     - 0 to 0
+     - 0 to 0
+     - tt, 70 C, 0.65 V, sample 9
+     - met
    * - area_um2
      - at most 20000 um2
      - -
-     - -
-     - -
-     - not measured
+     - 17841
+     - bounding box
+     - met
    * - noise_1k
      - no limit (nV/rtHz)
-     - 245
-     - 329
-     - tt, -30 C, 0.55 V
-     - measured on the schematic
+     - 245 to 329
+     - 245 to 329
+     - fs, 70 C, 0.55 V
+     - measured, no limit
    * - cmrr_1k
      - no limit (dB)
-     - 34.8
-     - 81.8
-     - tt, -30 C, 0.55 V, sample 1
-     - measured on the schematic
+     - 34.8 to 81.8
+     - 35.2 to 71.7
+     - tt, -30 C, 0.55 V, sample 8
+     - measured, no limit
    * - slew
      - no limit (V/us)
-     - 0.0926
-     - 0.135
-     - tt, -30 C, 0.55 V
-     - measured on the schematic
+     - 0.0881 to 0.139
+     - 0.087 to 0.131
+     - ss, 70 C, 0.55 V
+     - measured, no limit
    * - cm_error_mv
      - at most 30 mV
-     - 1.32
-     - 251
+     - 1.32 to 251
+     - 1.32 to 257
      - sf, -30 C, 0.55 V
-     - missed on the schematic
+     - missed
    * - integrator_cm_error_mv
      - at most 30 mV
-     - 0.397
-     - 260
+     - 0.396 to 259
+     - 0.397 to 252
      - sf, -30 C, 0.55 V
-     - missed on the schematic
+     - missed
    * - swing_gain_db
      - at least 50 dB
-     - 40
-     - 52.5
+     - 40 to 52.5
+     - 40 to 52.5
      - fs, 70 C, 0.55 V, offset -100 mV
-     - missed on the schematic
+     - missed
    * - swing_latch
      - at most 0
-     - 0
-     - 0
-     - tt, -30 C, 0.55 V, offset -100 mV
-     - met on the schematic
+     - 0 to 0
+     - 0 to 0
+     - tt, 70 C, 0.65 V, offset 100 mV
+     - met
    * - cm_loop_pm_deg
      - at least 45 deg
-     - 53
-     - 70
-     - sf, -30 C, 0.55 V
-     - met on the schematic
+     - 57 to 68.7
+     - 52.6 to 61.9
+     - ff, -30 C, 0.65 V
+     - met
    * - ibias_headroom_mv
      - at least 0 mV
-     - 13.4
-     - 218
+     - 13.4 to 218
+     - 13.4 to 218
      - fs, -30 C, 0.55 V
-     - met on the schematic
+     - met
    * - input_current_na
      - at most 0.08 nA
-     - 0.0069
-     - 0.525
+     - 0.0069 to 0.525
+     - 0.0069 to 0.525
      - ss, 70 C, 0.65 V
-     - missed on the schematic
+     - missed
    * - input_conductance_ns
      - at most 0.04 nS
-     - 0.647
-     - 13.7
+     - 0.647 to 13.7
+     - 0.647 to 13.7
      - ss, 70 C, 0.65 V
-     - missed on the schematic
+     - missed
+
+The wiring adds capacitance but no resistance, so the DC figures do not move. The unity-gain frequency falls by 8 to 9 % and the phase margin by 5 to 7 degrees, because the wiring on n1a and n1b adds to C1. The common-mode loops lose up to 4.4 degrees.
+
+An earlier layout had the bottom plate of each CM on the node between CM and RM, over the wiring of the M4 rows. Its parasitic capacitance of about 100 fF formed a pole with RM's 1.47 MOhm near the loops' crossover, and the loops kept only 38.1 degrees at fs, -30 C, 0.65 V (a sign-off run on that layout with typical passives). Trial runs of the bench view with added capacitors at that point showed the loops to be most sensitive at err and at the node between CM and RM, and least at the pfet gate nodes and the outputs. RM now comes first from err and CM sits on the vss side, where its bottom plate is shorted, which gives the same network at err.
 
 CI budget
 ---------

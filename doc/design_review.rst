@@ -28,8 +28,8 @@ First review
    * - 3
      - The tables' 50 mV VDS grid and linear interpolation overstate gds7 by 1.64 times.
      - blocks the tool
-     - The grid and the logarithmic interpolation belong to the tables step.
-     - Comes with the tables (lathe-body:tables) and the prediction check (lathe-body:predict).
+     - The tables step sweeps VDS from 10 mV to 0.2 V in 10 mV, then to 0.65 V in 50 mV, and the loader interpolates the logarithms of currents and conductances.
+     - tests/tables.test holds gds halfway between grid points at VDS = 45 mV against a direct operating point within 5 % (0.3 % found). The prediction check comes later (lathe-body:predict).
    * - 4
      - The latch figure read offset as a latch and missed a latch of both stages at once.
      - blocks sign-off
@@ -38,7 +38,7 @@ First review
    * - 5
      - The swept finger had no junction geometry, so the forward-biased wells on n1a were missing at 70 C.
      - breaks gain_db at 70 C
-     - Every finger in the netlist carries the generator's junction geometry, so the schematic runs include the junctions. The tables save them in issue 4.
+     - Every finger in the netlist carries the generator's junction geometry, so the schematic runs include the junctions. The tables save the junction currents, conductances and capacitances of the same finger.
      - gain_db on the extracted layout at 70 C and 0.65 V. The hot prediction points come with the prediction check (lathe-body:predict).
    * - 6
      - The stage-2 input bodies put the pole 1/(Rc C1) below the unity-gain frequency.

@@ -83,19 +83,21 @@ proc lathe::figures {text} {
 }
 
 proc lathe::steps {} {
-    return {netlist layout magic window run}
+    return {tables netlist layout magic window run}
 }
 
-proc lathe::run_step {step path build} {
+# Run one step. sections narrows the tables step to some kit sections.
+proc lathe::run_step {step path build {sections {}}} {
     set config [lathe::config::load $path]
     switch -- $step {
+        tables { set written [lathe::tables::write $config $build $sections] }
         netlist { set written [lathe::netlist::write $config $build] }
         layout { set written [lathe::layout::write $config $build] }
         magic { set written [lathe::magic::draw $config $build] }
         window { set written [lathe::window::study $config $build] }
         run {
             set written {}
-            foreach part {netlist layout magic} {
+            foreach part {tables netlist layout magic} {
                 lappend written {*}[lathe::run_step $part $path $build]
             }
         }

@@ -6,11 +6,11 @@ lathe-body is a Tcl tool that sizes and draws a 0.6 V bulk-driven pseudo-differe
 
 | Command | What it does |
 | --- | --- |
-| `make` | runs the main job on configs/modulator_integrator.tcl: the netlist, the layout script, and the block's GDS and LEF from Magic, in build/ |
+| `make` | runs the main job on configs/modulator_integrator.tcl: the device tables, the netlist, the layout script, and the block's GDS and LEF from Magic, in build/ |
 | `make test` | runs every test (`tclsh tests/all.tcl`), which ends with `tests: N passed, N failed` |
 | `make check-rings` | checks in the built layout that a closed substrate ring surrounds each input pair, and prints a line for each pair |
 
-On a machine of this kind the two commands need no other set-up. The steps can also be run one at a time, as `tclsh bin/lathe-body STEP configs/modulator_integrator.tcl` with STEP one of netlist, layout, magic, window and run.
+On a machine of this kind these commands need no other set-up. The steps can also be run one at a time, as `tclsh bin/lathe-body STEP configs/modulator_integrator.tcl` with STEP one of tables, netlist, layout, magic, window and run. `make -j 2 tables` builds the device tables of the five kit sections side by side.
 
 ## What the project needs
 
