@@ -418,46 +418,34 @@ An earlier layout had the bottom plate of each CM on the node between CM and RM,
 CI budget
 ---------
 
-CI runs on two cores. The times below were taken on this machine with nothing else running. One run of benches/ac.sp at tt, 27 C and 0.6 V took 21.7 s on the schematic and 20.8 s with the extracted input pairs in place of their devices, both through benches/time_ac.tcl, which loads the kit's combined model library. The same run as signoff assembles it took 12.9 s. The sign-off ran in 11 min 57 s on six cores and used 71 CPU minutes, which gives the estimate for two cores.
+CI runs on two cores. The figures below come from .ci/run on a clean clone of main at the commit of the whole layout (8b54793), held to two cores by taskset with an empty HOME, which took 43 min 34 s and ended SIGNOFF OPEN. The device tables were added after that run, and `make -j 2 tables` took 1 min 14 s on its own.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Runs
-     - Time of one run
      - Two cores
-   * - netlist, layout script and Magic cells (make all)
-     - 1
-     - 3 s
+   * - device tables (make -j 2 tables)
+     - 5 sections
+     - 1.2 min
+   * - netlist, layout script, Magic, and the guard-ring check
+     - 3 Magic runs
      - under 1 min
    * - tests (make test)
-     - 82 cases
-     - 30 s in all
-     - 1 min
-   * - DRC, LVS, extraction and LEF of the input pairs
-     - 2 cells
-     - 12 s in all
-     - under 1 min
-   * - corner rows on benches/ac.sp
-     - 45, and 40 for the swing rows
-     - 12.9 s
-     - 9 min
-   * - mismatch rows
-     - 160 ac
-     - 12.9 s
-     - 17 min
-   * - step, cm_loop and integrator benches
-     - 45 each
-     - 11.6, 7.1 and 12.4 s
-     - 12 min
-   * - the fault open_well_tie
-     - 1 LVS
-     - 4 s
-     - under 1 min
+     - 116 cases
+     - 1.3 min
+   * - DRC, LVS, extraction and LEF of four cells
+     - 4 cells
+     - 1.5 min
+   * - spec rows on the extracted layout
+     - 245 ac, 45 step, 45 cm_loop, 45 integrator
+     - 30 min
+   * - faults, one core each
+     - cc_fifth runs 45 ac, the others Magic and LVS
+     - 12.5 min
    * - total
      -
-     -
-     - about 40 min
+     - about 46 min
 
-A run of .ci/run on a clean clone, held to two cores, checks this estimate.
+One ac run on the extracted block at tt, 27 C and 0.6 V took 17.6 s on one core, of which 8 s were the model load and the operating point and 6 s the two transients that judge a latch. The fault cc_fifth runs the phase-margin row alone, 45 ac runs on one core, and sets the length of the fault stage.
