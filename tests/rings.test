@@ -120,7 +120,7 @@ test rings-2.1 {a missing layout fails} -body {
 
 test rings-2.2 {a layout that is not GDS fails} -body {
     set path [file join $scratch garbled.gds]
-    lathe::write_file $path "input_pair_1 drawn by hand\n"
+    lathe::write_file $path "input_pair_1 as plain text\n"
     lassign [check garbled $path input_pair_1 {input_pair_1 M1}] status lines
     list $status [regexp {^Error: rings: Magic could not read .*garbled.gds} [lindex $lines 0]] [verdicts $lines]
 } -result {1 1 {}}
