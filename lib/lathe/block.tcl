@@ -70,16 +70,11 @@ proc lathe::block::generator {kind} {
 
 # Nodes of one half of a role, with the bench view's loop breaks applied
 proc lathe::block::nodes {role name open} {
-    set halves [lindex $lathe::netlist::circuit [expr {[lsearch -exact $lathe::netlist::circuit $role] + 2}]]
-    set nodes [dict get $halves $name]
-    if {$open && [dict exists $lathe::netlist::loop_breaks $role]} {
-        lset nodes 1 [lindex [dict get $lathe::netlist::loop_breaks $role] 1]
-    }
-    return $nodes
+    return [dict get [lathe::netlist::halves $role $open] $name]
 }
 
 proc lathe::block::halves {role} {
-    return [dict keys [lindex $lathe::netlist::circuit [expr {[lsearch -exact $lathe::netlist::circuit $role] + 2}]]]
+    return [dict keys [lathe::netlist::halves $role]]
 }
 
 # One transistor of a row, with the origin at the lower left of its tap ring

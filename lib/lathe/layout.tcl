@@ -82,15 +82,7 @@ proc start {cell tracks gates} {
 
 # The generator puts the lower left of the tap ring on the lower left of the box
 proc device {name fingers l w x y width height} {
-    area $x $y $x $y
-    magic::gencell @GENERATOR@ $name w $w l $l nf $fingers m 1 \
-        guard 1 full_metal 1 topc 1 botc 1 viasrc 100 viadrn 100 viagate 100 \
-        viagt 100 viagb 100 viagl 0 viagr 0
-    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] x1 y1 x2 y2
-    set drawn [list [magic::i2u [expr {$x2 - $x1}]] [magic::i2u [expr {$y2 - $y1}]]]
-    if {abs([lindex $drawn 0] - $width) > 0.001 || abs([lindex $drawn 1] - $height) > 0.001} {
-        error "the generator drew the tap ring of $name [join $drawn { by }] um, not $width by $height um"
-    }
+    transistor @GENERATOR@ $name $fingers $l $w $x $y $width $height
 }
 
 # Any generated device, with the lower left of its tap ring (or of a MIM's
@@ -126,7 +118,8 @@ proc subcell {cell x y} {
     identify ${cell}_0
 }
 
-# Metal 1 and via1 over a track between y1 and y2
+# Metal 1 and via1 over a track between y1 and y2. Metal 1 runs 0.03 um past
+# the via along its wire, so that via.5a holds wherever the cuts fall.
 proc contact {x y1 y2} {
     rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
@@ -137,12 +130,8 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# Metal 1 runs 0.03 um past each via along its wire, so that via.5a holds
-# wherever the cuts fall
 proc via {x net} {
-    lassign [dict get $draw::tracks $net] y1 y2
-    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
-    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    contact $x {*}[dict get $draw::tracks $net]
 }
 
 # One finger: its piece of both gate bars and the vias of its source and drain
@@ -289,8 +278,7 @@ proc lathe::layout::plan {config pair} {
         drain_b [list [expr {$centre - $outer - $track}] [expr {$centre - $outer}]]]
 
     # Devices from left to right, named as in the schematic
-    set circuit $lathe::netlist::circuit
-    lassign [lindex $circuit [expr {[lsearch -exact $circuit $role] + 2}]] name_a -> name_b
+    lassign [lathe::netlist::halves $role] name_a -> name_b
     set names [dict create a $name_a b $name_b dummy [string toupper $role]D]
     set ring_gap [expr {$well_spacing + 2 * $well_edge}]
     set x [expr {$guard_width + $guard_to_well + $well_edge}]

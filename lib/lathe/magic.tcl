@@ -12,16 +12,6 @@ proc lathe::magic::runs {config} {
         cm_open [list {*}$pairs ${cell}_cm_open] [list ${cell}_cm_open]]
 }
 
-proc lathe::magic::outputs {config} {
-    set files {}
-    foreach {folder drawn written} [runs $config] {
-        foreach cell $written {
-            lappend files [file join $folder $cell.gds] [file join $folder $cell.lef]
-        }
-    }
-    return $files
-}
-
 # Run draw.tcl in folder for cells and return its log. A non-zero exit, an
 # error line or a missing output fails.
 proc lathe::magic::run {folder script cells outputs} {

@@ -83,6 +83,24 @@ proc lathe::netlist::role_kind {role} {
     lathe::fail [list CONFIG role $role] "unknown device role '$role'"
 }
 
+# Halves of a role as a dict of instance name and nodes. With open set, the
+# bench view's loop break replaces the gate of the role that it opens.
+proc lathe::netlist::halves {role {open 0}} {
+    variable circuit
+    variable loop_breaks
+    set index [lsearch -exact $circuit $role]
+    if {$index < 0 || $index % 3} {
+        lathe::fail [list CONFIG role $role] "unknown device role '$role'"
+    }
+    set halves [lindex $circuit [expr {$index + 2}]]
+    if {$open && [dict exists $loop_breaks $role]} {
+        dict for {name nodes} $halves {
+            dict set halves $name [lreplace $nodes 1 1 [lindex [dict get $loop_breaks $role] 1]]
+        }
+    }
+    return $halves
+}
+
 proc lathe::netlist::pair_cells {} {
     variable pairs
     return [dict keys $pairs]
@@ -142,7 +160,7 @@ proc lathe::netlist::pair_lines {config role nets} {
     set half [expr {$fingers / 2}]
     set l [dict get $sizes l]
     set width [dict get $config finger_width_um]
-    set halves [lindex $circuit [expr {[lsearch -exact $circuit $role] + 2}]]
+    set halves [halves $role]
     set lines {}
     set dummy [string toupper $role]D
     lappend lines {*}[fingers ${dummy}1 pfet [lrepeat 4 [dict get $nets vdd]] 1 $l $width]
@@ -194,10 +212,7 @@ proc lathe::netlist::ota {config {open 0}} {
             lappend lines {*}[pair_lines $config $role $nets]
             continue
         }
-        foreach {name nodes} $halves {
-            if {$open && [dict exists $loop_breaks $role]} {
-                lset nodes 1 [lindex [dict get $loop_breaks $role] 1]
-            }
+        foreach {name nodes} [halves $role $open] {
             switch -- $kind {
                 pfet - nfet {
                     lappend lines {*}[fingers $name $kind $nodes \

@@ -430,11 +430,9 @@ proc lathe::tables::bracket {values value} {
     return [list [expr {$last - 1}] 1.0]
 }
 
-proc lathe::tables::outside {table kind name value} {
-    lassign [dict get $table grid $name] first
-    set values [dict get $table grid $name]
+proc lathe::tables::outside {table kind temp l name value reason} {
     lathe::fail [list TABLE OUTSIDE $kind [dict get $table section] $name $value] \
-        "$kind of section [dict get $table section]: $name = $value lies outside the table ([lindex $values 0] to [lindex $values end])"
+        "$kind of section [dict get $table section] at $temp C, L = $l um: $name = $value $reason"
 }
 
 # Values at one point, interpolated within one temperature and one L. Currents
@@ -447,16 +445,15 @@ proc lathe::tables::point {path kit kind temp l vgs vds vbs} {
     }
     foreach {name value} [list temp $temp l $l] {
         if {[exact [dict get $table grid $name] $value] < 0} {
-            lathe::fail [list TABLE OUTSIDE $kind [dict get $table section] $name $value] \
-                "$kind of section [dict get $table section]: $name = $value is not on the table's grid ([dict get $table grid $name])"
+            outside $table $kind $temp $l $name $value "is not on the table's grid ([dict get $table grid $name])"
         }
     }
     set where {}
     foreach {name value} [list vgs $vgs vds $vds vbs $vbs] {
         set found [bracket [dict get $table grid $name] $value]
         if {![llength $found]} {
-            lathe::fail [list TABLE OUTSIDE $kind [dict get $table section] $name $value] \
-                "$kind of section [dict get $table section] at $temp C, L = $l um: $name = $value lies outside the table ([lindex [dict get $table grid $name] 0] to [lindex [dict get $table grid $name] end])"
+            set values [dict get $table grid $name]
+            outside $table $kind $temp $l $name $value "lies outside the table ([lindex $values 0] to [lindex $values end])"
         }
         dict set where $name $found
     }
