@@ -175,6 +175,78 @@ Three designs of the loop were tried. The figures of the first two come from a s
 
 At sf, -30 C and 0.55 V the third design still fails. The pfets sit at the ceiling of the pfet gate window, so both pfet gate nodes come within 20 mV of vss and MN works in triode. The loops keep their margin but fall to 24 and 30 dB of DC gain and 47 and 55 kHz of crossover, while the unity-gain frequency of the differential gain is above 200 kHz. In the transient benches the feedback network feeds the common mode back with the same sign (second review, case 1), and the slow loops cannot hold it, so the output common mode oscillates. Moving the density down by more fingers in M1 (32 and 36 in place of 26) raised vbp1 by only 15 mV and did not stop the oscillation, because the gate moves by n Vt ln of the width ratio. The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures.
 
+Bias revision
+-------------
+
+The plan's revised Bias section takes each stage's pfet gate from a pfet replica and lets each common-mode loop drive the gates of its stage's whole nfet load. Two forms of it were built on copies of the project and run on the schematic at all 45 points with `signoff sim ... ac cm_loop integrator --schematic --samples 0`. Neither is in the block yet, because each misses a row that the block meets today. This section records both, so that the next attempt starts from them.
+
+Both forms share these changes to the circuit above. The gates of M3a/b move from ibias to vbn1 and those of M4a/b to vbn2. MN1 and MN2 pull vbn1 and vbn2 in place of the pfet gate nodes. In each stage MU, a pfet with its gate on the stage's pfet gate node and its body on vcm, feeds the nfet diode MG on vbn, so that both sides of each branch follow the replica. MK, an nfet with its gate on ibias, sinks the replica's current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Replica of each stage
+     - Sizes that differ from the block
+   * - diode replica (b3)
+     - MP diode-connected on the pfet gate node
+     - M4 56 fingers at L = 4 um, Cc 30 x 26 um, MN 32 at 0.5, MP1 8 at 4, MK 4 at 4, MU1 40 at 2, MG1 20 at 4, RM1 140 um, MP2 5 at 2, MU2 80 at 1, MG2 32 at 4, RM2 100 um
+   * - replica servo (review finding R1)
+     - MP's drain rp is held at vcm by a bulk-driven amplifier (MT with its body on rp, the diode ME, MV with its body on vcm driving the gate node, the mirror MF), with a Miller MIM unit CV from the gate node to rp
+     - as b3, with MP1 4 fingers at L = 2 um, MP2 2 at 1, MT and MV 1 at 4, ME and MF 4 at 2, CV one 30 x 30 um unit, CM2 two units, RM2 130 um
+
+The worst figure of each row over the 45 points is given below. The servo's loops were opened at the gates of MP1 and MP2 in the bench view and measured as the common-mode loops are, and the smallest of the four margins is the cm_loop figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Block today, extracted
+     - Diode replica
+     - Replica servo
+   * - supply_current_ua
+     - 13.7
+     - 21.9
+     - 15.8 (12.2 at least)
+   * - ugf_khz
+     - 226
+     - 224
+     - 267
+   * - phase_margin_deg
+     - 54.1
+     - 56.1
+     - 55.8
+   * - gain_db
+     - 50.8
+     - 51.7
+     - 51.7
+   * - cm_error_mv
+     - 257
+     - 158
+     - 35.6
+   * - integrator_cm_error_mv
+     - 252
+     - 7.3
+     - 6.9
+   * - cm_loop_pm_deg
+     - 52.6
+     - 44.6
+     - 49.5
+   * - least headroom of replica and sink beyond 4 Vt
+     -
+     - -68 mV (MP2 at fs, 70 C, 0.65 V, with MG1 17, MG2 28, RM1 180 um and RM2 120 um)
+     - 54.8 mV
+   * - plan or drawn area (um2)
+     - 17,841
+     - 20,764 (plan)
+     - 22,395 (drawn)
+
+The servo holds every replica and sink at least 54.8 mV beyond 4 Vt and flattens the current and the unity-gain frequency, as the review's finding R1 expected. Its three extra MIM units do not fit one tier over the stacks, because the generator of cap_mim_m3_1 draws at most 30 um a side, and the block grows past 20,000 um2. With the Miller units cut to 15 x 30 um, Cc to 28 x 30 um and CM2 to one unit, and vocm at 0.42 vdd (see Output swing), a run of the same kind gave 12.5 to 16.1 uA, at least 257.7 kHz, 58.5 degrees and 53.8 dB, but cm_error_mv rose to 80.1 mV at fs, -30 C, 0.55 V and the loops fell to 43.7 degrees at sf, -30 C, 0.65 V. With the Miller units at 13 x 30 um all six units fit one tier, and that layout was drawn at 18,842 um2 with DRC, LVS and extraction clean on a copy of the layout step, which is not in the project yet.
+
+A third common-mode loop explains the start-up ring at fs and sf, -30 C, 0.55 V. In the ac bench's transients and in the integrator, the feedback network returns about half of the output common mode to the input wells. A rise of the output common mode weakens M1, which lowers the stage-1 common mode, which is M2's body, and so strengthens M2 and raises the output common mode further. benches/cm_loop.sp holds its inputs at vcm through 1 F and does not see this path. With the integrator's capacitors in place of that ground (2 pF from each output to the opposite input and 2 pF from each input to vcm) the servo form read 9.4 degrees at fs, -30 C, 0.55 V against 65.4 degrees on the present bench, and the diode form went negative there (-25 and -22 degrees for the two loops).
+
+Raising the loop gain enough to hold the third loop there pushes the 0.65 V corners too far. In every sizing tried, the crossover of loop 2 spreads 3.6 to 4.7 times between fs, -30 C, 0.55 V and sf, -30 C, 0.65 V, and the margins allow about two. At the cold point with the slow nfet, vbn2 sits about 60 mV under vdd and MU2 works in triode, which changes the share of MU2's current that MN2 takes, and that share sets the loop gain. The poles at err (RM against MN's gate) and at vbn (MG against the gates of M4) then cost the margin at the fast end. The pole of vbn2 was 1.30 MHz at tt, 27 C, 0.6 V against a loop-2 crossover of 306 kHz, and 1.40 MHz against 447 kHz at sf, -30 C, 0.65 V, in the servo form. The next attempt needs a loop whose gain does not depend on MU's drain room, and a margin row measured with the integrator's network.
+
 Device tables
 -------------
 
@@ -371,7 +443,7 @@ The extracted figures are those of `signoff run signoff/integrator_ota.toml -j 8
    * - integrator_cm_error_mv
      - at most 30 mV
      - 0.396 to 259
-     - 0.397 to 252
+     - 0.397 to 259
      - sf, -30 C, 0.55 V
      - missed
    * - swing_gain_db
@@ -403,17 +475,159 @@ The extracted figures are those of `signoff run signoff/integrator_ota.toml -j 8
      - 0.0069 to 0.525
      - 0.0069 to 0.525
      - ss, 70 C, 0.65 V
-     - missed
+     - missed, out of reach
    * - input_conductance_ns
      - at most 0.04 nS
      - 0.647 to 13.7
      - 0.647 to 13.7
      - ss, 70 C, 0.65 V
-     - missed
+     - missed, out of reach
+   * - integrator_leak_ppm
+     - at most 3900 ppm
+     - not run
+     - 27.6 to 940,211
+     - sf, -30 C, 0.55 V
+     - missed at that point only
 
 The wiring adds capacitance but no resistance, so the DC figures do not move. The unity-gain frequency falls by 8 to 9 % and the phase margin by 5 to 7 degrees, because the wiring on n1a and n1b adds to C1. The common-mode loops lose up to 4.4 degrees.
 
 An earlier layout had the bottom plate of each CM on the node between CM and RM, over the wiring of the M4 rows. Its parasitic capacitance of about 100 fF formed a pole with RM's 1.47 MOhm near the loops' crossover, and the loops kept only 38.1 degrees at fs, -30 C, 0.65 V (a sign-off run on that layout with typical passives). Trial runs of the bench view with added capacitors at that point showed the loops to be most sensitive at err and at the node between CM and RM, and least at the pfet gate nodes and the outputs. RM now comes first from err and CM sits on the vss side, where its bottom plate is shorted, which gives the same network at err.
+
+Output swing
+------------
+
+The runs of this section were made on the schematic of the diode-replica form b3 (see Bias revision), whose stage 2 and common-mode sense are those of the block. They ran benches/ac.sp, with the outputs held 100 mV either side of their reference by output_offset.
+
+Cause of the gain loss
+~~~~~~~~~~~~~~~~~~~~~~
+
+At fs, 70 C, 0.55 V with the outputs held 100 mV from vdd/2, the gain is 40.23 dB, stage 1 -22.0 and stage 2 -4.67, against 51.87 dB and -18.69 at balance. The figures below come from the operating point of the ac bench at that point (vocm at 0.5 vdd). G is gds2 + gds4 of the half, and beta is alpha gds8 / G with alpha of the half's own M6 and M8.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - balanced
+     - low half
+     - high half
+   * - output (V)
+     - 0.268
+     - 0.193
+     - 0.391
+   * - M2 Vsd / Vdsat (V)
+     - 0.282 / 0.067
+     - 0.357 / 0.067
+     - 0.159 / 0.068
+   * - M6 Vsd / Vdsat (V)
+     - 0.244 / 0.056
+     - 0.332 / 0.053
+     - 0.115 / 0.059
+   * - M4 Vds / Vdsat (V)
+     - 0.268 / 0.062
+     - 0.193 / 0.061
+     - 0.391 / 0.061
+   * - gds2 (uS)
+     - 2.03
+     - 1.51
+     - 5.51
+   * - gds6 (uS)
+     - 0.59
+     - 0.31
+     - 2.68
+   * - gds4 (uS)
+     - 0.90
+     - 1.08
+     - 0.79
+   * - G of stage 2 (uS)
+     - 2.93
+     - 2.58
+     - 6.30
+   * - beta of stage 2
+     - 0.645
+     - 0.690
+     - 0.160
+   * - sense current MS2 (nA)
+     - 31.1
+     - 46.3
+     - 15.9
+   * - sense gmb MS2 (nS)
+     - 167
+     - 243
+     - 86
+
+The high half carries the loss, as in the first cut. Its M6 keeps 56 mV above Vdsat and its M2 91 mV, so gds6 rises 4.5 times and gds2 2.7 times, and the cancellation of that half falls from 0.645 to 0.160. The low half's nfet load still has 131 mV above Vdsat.
+
+The common-mode sense explains the rest, which the first cut's study left open. The sense pfets take the outputs on their bodies in weak inversion, so their currents are exponential in the output. The loop holds the sum of the two currents at the reference, and the output common mode must rise 24 mV (from -7.2 to +16.6 mV) to do so at the ends of the swing. For signals the loop holds gmb_a va + gmb_b vb at zero, and with the low half weighted 2.8 times more, the loop keeps the low half nearly still and leaves the signal to the high half, which has the least gain. A coupled model of the two halves with this constraint gives a stage-2 gain of -4.63 against -4.67 simulated, and -18.77 against -18.69 at balance. The same model gives -6.25 with a linear sense and -8.23 with the loop removed. The model is work of this issue and is not part of the tool.
+
+Common-mode reference of the outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the study's copy the stage-2 loop took its own reference, a port vocm beside vcm on the wells of MR2a and MR2b, while the inputs stayed at vcm. Its benches gave both as fractions of vdd (vcm_ratio and vocm_ratio), and each DC path from an output to an input carried a source of vocm - vcm, so that the inputs sat at vcm while the outputs sat at vocm. In its integrator bench the reset switches held each integrating capacitor at vocm - vcm for the same reason. The block does not have the port yet. It comes with the bias revision, because the move of the outputs changes the operating point of both stage-2 loops that were studied.
+
+Margin is taken as Vds less Vdsat, of the worse of M2 and M6 in the high half and of M4 in the low half, at the operating point with the outputs 100 mV either side of vocm. It was swept at 0.55 V over the five corners at -30 and 70 C with the current sense. The worst of both sides is at fs and 70 C, and the two are equal at 0.423 vdd with 89 mV each. Taken as Vds less 4 kT/q, they are equal at 0.416 vdd with 29 mV each (worst pfet at sf, worst nfet at fs, both at 70 C). The study set vocm to 0.42 vdd. The sense moves the common mode 17 to 32 mV upwards at the ends, and the margins include that movement, so a linear sense moves the equal point up to about 0.46 vdd.
+
+The gain at fs, 70 C, 0.55 V and 100 mV of swing does not peak at the equal-margin point. With the current sense it is 40.23, 42.99, 44.18, 45.20, 45.99, 46.43 and 46.40 dB at vocm of 0.50, 0.46, 0.44, 0.42, 0.40, 0.38 and 0.36 vdd. The high half's cancellation branch is more sensitive to its room than the nfet load is, so the gain favours more pfet margin than nfet margin.
+
+Linear common-mode sense
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two linearised senses were tried from the kit's devices.
+
+- Resistive average. Two res_xhigh_po of w 0.35 um and l 1350 um (about 10 Mohm) from outp and outn meet at cm2, which carries the wells of MS2a and MS2b. The average is exact, but each output sees the resistor, which is about a tenth of the balanced g_margin.
+- Degenerated sense. Each of MS2a, MS2b, MR2a and MR2b has its own res_xhigh_po of w 0.35 um and l 270 um (about 2 Mohm) from vdd to its source. The drop is about 60 mV and the sense keeps out of triode, but (gm + gmb) R is only about 1.3, so the curvature falls by about half.
+
+Record of the swing attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt ran benches/ac.sp at the 20 conditions of the swing rows (fs, sf, ff, ss, tt at -30 and 70 C, 0.55 and 0.65 V) with output_offset 0.1. The circuit is symmetric, and at fs, 70 C, 0.55 V the offsets -0.1 and 0.1 gave the same figures, so each point counts twice towards the 40 points of the rows. Balanced gain is at the same 20 conditions with output_offset 0 unless the table says otherwise. cm2_error is at fs, 70 C, 0.55 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Swing gain worst (dB)
+     - Swing misses of 40
+     - Balanced gain worst (dB)
+     - Latched runs
+     - cm2_error at 0, +-0.1 (mV)
+     - Area added
+   * - b3 at vocm 0.5 vdd
+     - none (0.55 V points only)
+     - 40.23
+     - 20 of the 20 points at 0.55 V
+     - 51.87 (fs, 70 C, 0.55 V only)
+     - 0
+     - -7.2, 16.6
+     - none
+   * - 0
+     - vocm 0.42 vdd, current sense
+     - 45.20
+     - 20
+     - 53.54
+     - 0
+     - -5.7, 17.6
+     - none
+   * - A
+     - vocm 0.46 vdd, resistive average
+     - 45.59
+     - 20
+     - 51.82
+     - 0
+     - -7.4, -7.5
+     - res_xhigh_po 2 x 1350 um
+   * - B
+     - vocm 0.42 vdd, degenerated sense
+     - 45.88
+     - 20
+     - 53.44 (0.55 V only)
+     - 0
+     - -12.9, -5.4
+     - res_xhigh_po 4 x 270 um
+
+No attempt meets swing_gain_db at 0.55 V. Every point at 0.65 V is met, and no attempt latches. The best figure is 45.88 dB at fs, 70 C, 0.55 V with the degenerated sense, and 46.43 dB at the same point with the current sense at vocm 0.38 vdd, which was not run at the other conditions.
+
+The resistive average holds the common mode still over the swing but costs 2 dB of balanced gain and 2700 um of resistor, and its start-up leaves the common mode 4 to 290 mV off, which breaks cm_error_mv. The degenerated sense cuts the rise of the common mode from 23 to 7.5 mV and keeps the balanced gain, but its start-up leaves the common mode 11 to 284 mV off. Neither is kept, and the block keeps its current sense at vcm. A further move to 50 dB at 0.55 V needs more room in the high half than vocm can give, for example a shorter M6 stack or less current in M8 and M6. swing_gain_db stays listed in signoff/pending with the block's own figure, and swing_latch is met on the extracted layout.
 
 CI budget
 ---------
@@ -449,3 +663,102 @@ CI runs on two cores. The figures below come from .ci/run on a clean clone of ma
      - about 46 min
 
 One ac run on the extracted block at tt, 27 C and 0.6 V took 17.6 s on one core, of which 8 s were the model load and the operating point and 6 s the two transients that judge a latch. The fault cc_fifth runs the phase-margin row alone, 45 ac runs on one core, and sets the length of the fault stage.
+
+Input wells
+-----------
+
+M1's source junctions are forward-biased by about vdd/2, so each input well draws current and has a conductance. The rows input_current_na (0.08 nA) and input_conductance_ns (0.04 nS) were tried three ways on the schematic of the diode-replica form b3 (see Bias revision), whose M1 and inputs are those of the block. Each attempt changed a copy of the netlist and ran the ac bench. The worst points are fs and ss at 70 C and 0.65 V. The cost is read at sf, -30 C and 0.55 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Current at fs / ss (nA)
+     - Conductance at fs / ss (nS)
+     - Gain (dB)
+     - UGF (kHz)
+     - PM (deg)
+     - Current (uA)
+     - cm_error_mv
+   * - b3 as studied, M1 26 fingers at L = 2 um
+     - 0.539 / 0.529
+     - 14.08 / 13.83
+     - 52.67
+     - 223.8
+     - 67.4
+     - 8.94
+     - 4.52
+   * - 1, M1 28 fingers at L = 2 um with drains at the ends
+     - 0.381 / 0.374
+     - 10.19 / 10.02
+     - 52.14
+     - 237.0
+     - 66.4
+     - 9.00
+     - 5.78
+   * - 2, input common mode 50 mV above vcm
+     - 0.160 / 0.157
+     - 5.01 / 4.95
+     - 55.98
+     - 165.7
+     - 72.0
+     - 8.69
+     - 4.03
+   * - 3, as 2 with the wells of MP1, MU1 and M7 on the input common mode
+     - 0.160 / 0.157
+     - 4.58 / 4.50
+     - 51.24
+     - 183.5
+     - 70.5
+     - 8.62
+     - 6.02
+   * - 1 and 3 together
+     - 0.114 / 0.112
+     - 3.45 / 3.40
+     - 50.80
+     - 194.6
+     - 69.5
+     - 8.67
+     - 6.50
+
+The junction current follows the outer sidewall of the end diffusions more than their area. A one-finger probe at ss and 70 C with the source 0.325 V above the body draws 99.9 pA with the end geometry (0.58 um2, 4.58 um) and 12.8 pA with the shared one (0.29 um2, 2.29 um). With 13 fingers in each group, every group has a source at one end. Attempt 1 uses 14 fingers in each group and puts a drain at both ends, so that every source diffusion is shared. Fewer and shorter fingers alone do not help: 12 fingers at L = 1 um as drawn give 0.534 nA and 13.35 nS at fs, because they have more end sources. The same 12 fingers with drains at the ends give 0.164 nA and 4.19 nS, but the gain falls to 46.7 dB at sf, -30 C and 0.55 V.
+
+Attempt 2 lowers the forward bias directly. The current falls 3.4 times and the conductance 2.8 times for 50 mV, but M1's threshold rises against its replica and the unity-gain frequency falls to 166 kHz at the cold corner. Attempt 3 moves the replica's well with the inputs, so that the stage-1 gate follows M1's threshold again. That recovers the gain and part of the unity-gain frequency, but not the 200 kHz.
+
+These figures put both limits out of reach of forward-biased bulk inputs. From attempt 2, the current falls e-fold for about 41 mV of forward bias at 70 C, and the conductance for about 49 mV. Meeting 0.08 nA needs 6.7 times less current, which is 78 mV less forward bias out of 325 mV. Meeting 0.04 nS needs 350 times less conductance, which is about 285 mV less, leaving the wells within some 40 mV of zero bias. The inputs would then no longer be forward-biased, which is what opens the pfet window at 0.55 V, and 50 mV of it already costs the unity-gain frequency at the cold corner. Both rows therefore carry out_of_reach with these records and stay printed as unmet with their best figures. What matters to the modulator is the integrator's leak, which the next section measures.
+
+Integrator leak
+---------------
+
+The input wells load the integrator's virtual ground with their conductance g. The output holds -A times the virtual ground, so the feedback capacitor appears as Cf (1 + A) and the held charge drains with the time constant (Cs + Cf (1 + A)) / g. Over a hold of length T the integrator loses the fraction
+
+    leak = 1 - exp(-g T / (Cs + Cf (1 + A))), or about g T / (A Cf).
+
+This moves the integrator's pole from 1 to p = 1 - leak for each hold.
+
+benches/integrator.sp measures it in closed loop. After the reset and the common-mode kick, a differential step of 100 mV on the sampling capacitors' drives charges the integrator at 160 us. The kick is taken back at the same time, so that the inputs hold near vcm, where the ac bench reads their conductance. The hold starts 40 us after the step, because at -30 C and 0.55 V the slow common-mode loops still move the differential output 20 us after it. The bench prints the change of the differential output from 200 to 250 us as a fraction of the held output, in parts per million, as integrator_leak_ppm. An output that holds less than half of the step counts as the whole step lost (1000000 ppm).
+
+Limit
+~~~~~
+
+A 50 us hold is one phase of a 10 kHz two-phase clock, the rate of the reference design's sample-and-hold. We assume an oversampling ratio of 128 for the second-order modulator. It leaves a 39 Hz signal band, which suits a slow sensor, and gives an ideal peak SQNR of about 94 dB with a one-bit quantizer. A larger ratio would only tighten the limit.
+
+Integrator leak moves both zeros of the noise transfer function from z = 1 to z = p. With 1 - p = e and w_B = pi / OSR, the in-band quantization noise rises by the factor 1 + (10/3) (e / w_B)^2 + 5 (e / w_B)^4. At e = 1/OSR this is 1.4 dB of SQNR with both integrators at the limit, and at half of it 0.33 dB. The wells conduct during both phases, so a clock period loses about twice the leak of one hold. The limit on the leak of a 50 us hold is therefore 1 / (2 x 128), which is 3900 ppm. The row integrator_leak_ppm holds it at every corner, temperature and supply with 5 pF loads.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+On the schematic at tt, 27 C and 0.6 V (`signoff sim ... ac integrator --schematic --samples 0` at that point), the ac bench gives a DC gain of 56.70 dB (A = 684) and an input conductance of 1.022 nS. With Cs = Cf = 2 pF the capacitance is 2 pF + 2 pF x 685 = 1.372 nF, and over 50 us
+
+    leak = 1.022 nS x 50 us / 1.372 nF = 37.2 ppm.
+
+The integrator bench gives 36.4 ppm in the same run, 2.2 % below. M1's body capacitance adds about 1 pF to Cs and changes the figure by less than 0.1 %.
+
+At the hot corners the bench reads less than this estimate. In the study of the diode-replica form at ss, 70 C and 0.65 V, the ac figures (60.40 dB, 13.83 nS) gave 329 ppm and the bench 176 ppm. By the hold, the wells' own current had raised the input common mode 13 mV above vcm, and the ac bench with its inputs there gave 60.97 dB and 10.32 nS, and so 230 ppm. A step of 20 mV in place of 100 mV gave 172 ppm, so the figure does not depend on the held output. The remaining factor of 1.3 is not explained yet.
+
+Figures
+~~~~~~~
+
+On the extracted layout (`signoff run -j 6 signoff/integrator_ota.toml` on this block) the leak is 27.6 to 371 ppm at 44 of the 45 points, at most a tenth of the limit, with the largest at ff, 70 C and 0.65 V. At sf, -30 C and 0.55 V the output common mode oscillates, as in cm_error_mv, and the hold loses the whole output (940,211 ppm). The row stands in signoff/pending for that point. In the study of the diode-replica form, whose common mode holds there, the schematic met the row at all 45 points with 244 ppm at worst.
+
+tests/benches.test holds the figure against stand-ins with a known conductance between the inputs, which the common mode does not see. One case leaks 4.8 % past the limit and one 5.1 % inside it, and each agrees with the hand figure within 0.5 %. A negative conductance grows the output, and the bench counts the growth as a leak of the same size. A stand-in whose outputs hold nothing gives 1000000 ppm, and a netlist without the OTA fails the run.

@@ -1,7 +1,7 @@
 Design review of the integrator OTA
 ===================================
 
-This table follows the project's design review of the plan. Each finding is given with its failing case, its severity, the fix and the test or run that covers it. Where the covering test comes with a later part, the item stands in signoff/pending under the key given here. The second part of the table holds the cases of the second review of the plan that held for it. Since the whole block is laid out (issue 3), every row named here runs on the extracted layout at every point of the locked file, and the schematic is no longer signed off.
+This table follows the project's design review of the plan. Each finding is given with its failing case, its severity, the fix and the test or run that covers it. Where the covering test comes with a later part, the item stands in signoff/pending under the key given here. The second part holds the cases of the second review of the plan, and the third the cases of the review of the bias revision. Since the whole block is laid out (issue 3), every row named here runs on the extracted layout at every point of the locked file, and the schematic is no longer signed off.
 
 First review
 ------------
@@ -67,7 +67,7 @@ The five cases below were found by reading the plan. Each was tried with the sho
    * - 1
      - The outputs can run away together, and no row looked at the common mode of a transient. The shortest run showed more than the case claimed. The start-up transient of benches/ac.sp, with only resistive feedback, ended with the output common mode swinging from rail to rail, because the common-mode loops of the first starting sizing were unstable on their own.
      - The loops were redesigned (doc/design.rst, Circuit). benches/cm_loop.sp opens each loop at the gate of its MN in a bench view of the netlist and measures its margin by Middlebrook's injection (row cm_loop_pm_deg). benches/integrator.sp runs the OTA in the integrator's capacitive feedback after a reset, kicks the common mode by 50 mV and reads the output common mode 90 us later (row integrator_cm_error_mv). benches/ac.sp takes the worse of the operating point and the end of the start-up into cm_error_mv.
-     - Still open. On the extracted layout both loops keep at least 52.6 degrees at every point, but at sf, -30 C and 0.55 V the pfet gate nodes sit within 20 mV of vss, the loops lose most of their gain, and the common mode oscillates in both transient benches (257 and 252 mV). The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures, and issue 8 replaces the bias.
+     - Still open. On the extracted layout both loops keep at least 52.6 degrees at every point, but at sf, -30 C and 0.55 V the pfet gate nodes sit within 20 mV of vss, the loops lose most of their gain, and the common mode oscillates in both transient benches (257 and 252 mV). The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures. The study of the bias revision found a third common-mode loop through the input wells behind the oscillation (doc/design.rst, Bias revision).
    * - 2
      - The plan gave no ibias pin voltage, and an ideal 0.5 uA source hides a pin too close to vdd.
      - The port table of doc/design.rst states a maximum pin voltage of vdd - 4 Vt, and the row ibias_headroom_mv holds it at every corner. The mirror input is drawn wide enough that the pin keeps at least 13 mV beyond the 4 Vt at every corner.
@@ -75,12 +75,46 @@ The five cases below were found by reading the plan. Each was tried with the sho
    * - 3
      - Gain and the stage-sign test were judged only with the outputs balanced.
      - The port table states the integrator's output swing, 100 mV on each output either side of vcm. benches/ac.sp takes output_offset, which moves the DC servo's operating point there, and the rows swing_gain_db and swing_latch apply the limits of gain_db and latch at both ends at -30 and 70 C and 0.55 and 0.65 V.
-     - Still open. No stage changes sign, but on the extracted layout the gain falls to 40.0 dB at the ends of the swing at fs, 70 C and 0.55 V. Stage 2 carries the loss, its gain falling from about 17 to between 4.3 and 6.5 at 0.55 V. swing_gain_db stands in signoff/pending with its figure, for the solver to size against.
+     - Still open. No stage changes sign, but on the extracted layout the gain falls to 40.0 dB at the ends of the swing at fs, 70 C and 0.55 V. Stage 2 carries the loss, its gain falling from about 17 to between 4.3 and 6.5 at 0.55 V. The cause and the study of a separate output reference and of two linear senses are in doc/design.rst (Output swing). swing_gain_db stands in signoff/pending with its figure.
    * - 4
      - The forward-biased input wells draw current, and the ac bench's inductors supply it.
      - benches/ac.sp prints input_current_na and input_conductance_ns, and two project rows limit them from a 2 pF sampling node and a 50 us hold. In benches/integrator.sp the input common mode ends 33 mV from vcm at fs, 70 C and 0.65 V, against 19 mV at tt, 27 C and 0.6 V, where the kick alone sets it.
-     - Still open. Both rows fail at 70 C and stand in signoff/pending with their figures. The source junctions of M1 carry the current, so one fix is a shorter M1 with fewer fingers at the same squares, which the solver has to weigh against the narrower window at short L.
+     - Out of reach. Three recorded attempts (doc/design.rst, Input wells) show that forward-biased bulk inputs cannot meet either limit, so both rows carry out_of_reach and stay in signoff/pending with their figures. The row integrator_leak_ppm holds what the wells do to the modulator, the leak of a held integrator output over 50 us.
    * - 5
      - The behavioural model's output limits, common mode and supply current would never be compared.
      - The rule is written into the pending row of the model: its check also holds those three against a large-signal run of the transistor view.
      - Not built yet (lathe-body:model).
+
+Review of the bias revision
+---------------------------
+
+The review of the plan's Revision 1 gave four findings, R1 to R4, and a note on the stage-2 loop, all from reading. Each was tried with the shortest run that could show it. The bias revision itself is not in the block yet (doc/design.rst, Bias revision), so the cases that depend on it were run on the study's copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - What held
+     - Fix
+     - Status
+   * - R1
+     - Held. With the diode replica the sinks MK1 and MK2 fell to 59 and 49 mV short of 4 Vt at sf, -30 C, 0.55 V, and the replica diodes MP1 and MP2 to 57 and 68 mV short at fs, 70 C, 0.65 V. The supply current spread from 9.0 to 21.9 uA over the corners.
+     - A bulk-driven servo holds each replica's drain at vcm and drives the stage's pfet gate node, with a Miller MIM unit for its dominant pole. On the schematic it kept every replica and sink at least 54.8 mV beyond 4 Vt, its own loops at least 81.7 degrees, and the current within 12.2 to 15.8 uA.
+     - Still open, with the bias revision (issue 8). The servo's capacitors push the block past 20,000 um2, and its common-mode loops miss 45 degrees at sf, -30 C, 0.65 V. The headroom figures and the servo margins come with it.
+   * - R2
+     - Held in part. The two-core CI of the whole layout and the device tables took 43 min 34 s to 49 min 14 s, and the fault stage 12.5 to 13 min, most of it cc_fifth.
+     - doc/design.rst gives the CI budget from the measured two-core runs. This change adds no fault. The closing note of each issue gives the two-core CI time.
+     - Already handled. No fault was added here.
+   * - R3
+     - Did not hold. The decks that signoff writes for sf and fs include the kit's res_high__cap_high and res_low__cap_low files, and one MIM unit of 30 x 30 um and one res_xhigh_po of 0.35 x 25 um, run with those decks' headers, gave 1.818 pF and 184 kOhm at tt, 27 C, 2.040 pF and 212 kOhm at sf, -30 C, and 1.608 pF and 157 kOhm at fs, 70 C. The unity-gain frequency at sf, -30 C, 0.55 V with Cc high is 299 kHz on the extracted layout.
+     - None needed. Scaling the schematic's 327 kHz at that point by the 12.2 % of cap high gives 291 kHz against the 299 kHz found, so the passives reach the models.
+     - Already handled. ugf_khz holds the point on the extracted layout.
+   * - R4
+     - Did not hold for the block. The wells of M7 and M8 sit on vcm, which no loop drives.
+     - None needed.
+     - Already handled, by the netlist's body nets.
+   * - 5
+     - Held in part. The gate node of the whole M4 had its pole at 1.30 MHz against a loop-2 crossover of 306 kHz at tt, 27 C, 0.6 V, and at 1.40 MHz against 447 kHz at sf, -30 C, 0.65 V, in the servo form. It costs part of the margin at the fast corners. The reading also found a third common-mode loop through the input wells, which the loop bench does not open (doc/design.rst, Bias revision).
+     - The loop breaks stay at the gates of MN1 and MN2, which close each loop in both forms of the revision, and the servo form adds breaks at the gates of MP1 and MP2. A margin measured with the integrator's capacitors at the inputs is needed for the third loop.
+     - Not built yet. It comes with the bias revision, and the third loop stays in signoff/pending under cm_error_mv and integrator_cm_error_mv.

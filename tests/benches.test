@@ -417,6 +417,83 @@ test integrator-missing-cell {a netlist without the OTA fails the run} -body {
     run $integrator cm_loops
 } -returnCodes error -match glob -result {ngspice*}
 
+# The limit of a project row, from the sign-off configuration
+proc row_max {name} {
+    global root
+    set text [lathe::read_file [file join $root signoff integrator_ota.toml]]
+    if {![regexp "name = \"$name\"\n\[^\[\]*\nmax = (\\S+)" $text -> limit]} {
+        error "signoff/integrator_ota.toml has no max for $name"
+    }
+    return $limit
+}
+
+# The start and the end of the integrator bench's hold
+proc hold_times {} {
+    global integrator
+    set text [lathe::read_file $integrator]
+    if {![regexp {m_held find d at=(\S+)} $text -> start]
+            || ![regexp {m_held_end find d at=(\S+)} $text -> end]} {
+        error "$integrator has no hold window"
+    }
+    return [list [number $start] [number $end]]
+}
+
+# Each stand-in's conductance sits between the inputs, so that the common
+# mode does not see it. Each input then sees g = leak_g to the midpoint, which
+# discharges the virtual ground through Cs + Cf (1 + A), since the output
+# holds -A times it. The output decays at a rate r that is not small against
+# the stand-in's output pole, so A is taken at s = -r, which raises it by
+# about 4 % in the cases here. The held value is not checked, because the
+# conductance also takes charge while the stand-in slews.
+proc integrator_leak {p} {
+    global cload
+    lassign [hold_times] start end
+    dict with p {}
+    set pole1 [expr {$g1 / $c1}]
+    set pole2 [expr {$g2 / ($c2 + [number $cload])}]
+    set rate 0.0
+    for {set i 0} {$i < 50} {incr i} {
+        set gain [expr {$gm1 / $g1 * $gm2 / $g2 / ((1 - $rate / $pole1) * (1 - $rate / $pole2))}]
+        set rate [expr {$leak_g / ($sample_cap + $feedback_cap * (1 + $gain))}]
+    }
+    set leak [expr {abs(1 - exp(-$rate * ($end - $start))) * 1e6}]
+    return [list integrator_leak_ppm $leak [expr {0.005 * $leak}]]
+}
+
+# Each case is held against the hand figure, and lies within 10 % of the
+# limit on its side of it
+proc leak_case {addition} {
+    global integrator
+    set p [dict merge [parameters [case two_pole]] [parameters $integrator] [parameters [case $addition]]]
+    set figures [run $integrator two_pole $addition]
+    set ratio [expr {[dict get $figures integrator_leak_ppm] / [row_max integrator_leak_ppm]}]
+    list [misses $figures [integrator_leak $p]] [expr {$ratio > 1}] [expr {abs($ratio - 1) < 0.1}]
+}
+
+test integrator-leak-past {input conductance that leaks the held output just past the limit} -body {
+    leak_case add_leak_past
+} -result {{} 1 1}
+
+test integrator-leak-inside {input conductance that leaks the held output just inside the limit} -body {
+    leak_case add_leak_inside
+} -result {{} 0 1}
+
+test integrator-leak-growing {an output that grows under negative conductance counts as much} -body {
+    leak_case add_leak_growing
+} -result {{} 1 1}
+
+test integrator-leak-none {a stand-in without input conductance holds its output} -body {
+    set figures [run $integrator two_pole]
+    list [expr {[dict get $figures integrator_leak_ppm] < 1}] [expr {[dict get $figures integrator_held_mv] > 90}]
+} -result {1 1}
+
+test integrator-leak-dead {outputs that hold nothing count as the whole step lost} -body {
+    set figures [run $integrator dead_outputs]
+    list [dict get $figures integrator_leak_ppm] \
+        [expr {[dict get $figures integrator_leak_ppm] > [row_max integrator_leak_ppm]}] \
+        [regexp -line {^integrator: the output holds} [run_log $integrator dead_outputs]]
+} -result {1000000 1 1}
+
 # The ac bench on the real OTA, with the sum of the branch currents from vdd
 # added right after its operating point
 proc branch_deck {netlist path} {
