@@ -1,7 +1,7 @@
 Integrator OTA: design of the first cut
 =======================================
 
-The integrator OTA is the two-stage, pseudo-differential, bulk-driven amplifier of "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), moved to nfet_01v8_lvt and pfet_01v8_lvt of sky130A. It runs from 0.55 to 0.65 V between -30 and 70 C and drives 5 pF on each output. The configuration is configs/modulator_integrator.tcl, and its cell is integrator_ota. This document gives the circuit, the starting sizing with its hand calculation, the layout, the figures of the schematic and of the extracted layout, and the CI budget.
+The integrator OTA is the two-stage, pseudo-differential, bulk-driven amplifier of "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), moved to nfet_01v8_lvt and pfet_01v8_lvt of sky130A. It runs from 0.55 to 0.65 V between -30 and 70 C and drives 5 pF on each output. The configuration is configs/modulator_integrator.tcl, and its cell is integrator_ota. This document gives the circuit, the starting sizing with its hand calculation, the study of the bias revision, the layout, the figures of the schematic and of the extracted layout, the output swing, the CI budget, the input wells and the integrator's leak.
 
 Circuit
 -------
@@ -225,7 +225,7 @@ The worst figure of each row over the 45 points is given below. The servo's loop
      - 158
      - 35.6
    * - integrator_cm_error_mv
-     - 252
+     - 259
      - 7.3
      - 6.9
    * - cm_loop_pm_deg
@@ -243,7 +243,7 @@ The worst figure of each row over the 45 points is given below. The servo's loop
 
 The servo holds every replica and sink at least 54.8 mV beyond 4 Vt and flattens the current and the unity-gain frequency, as the review's finding R1 expected. Its three extra MIM units do not fit one tier over the stacks, because the generator of cap_mim_m3_1 draws at most 30 um a side, and the block grows past 20,000 um2. With the Miller units cut to 15 x 30 um, Cc to 28 x 30 um and CM2 to one unit, and vocm at 0.42 vdd (see Output swing), a run of the same kind gave 12.5 to 16.1 uA, at least 257.7 kHz, 58.5 degrees and 53.8 dB, but cm_error_mv rose to 80.1 mV at fs, -30 C, 0.55 V and the loops fell to 43.7 degrees at sf, -30 C, 0.65 V. With the Miller units at 13 x 30 um all six units fit one tier, and that layout was drawn at 18,842 um2 with DRC, LVS and extraction clean on a copy of the layout step, which is not in the project yet.
 
-A third common-mode loop explains the start-up ring at fs and sf, -30 C, 0.55 V. In the ac bench's transients and in the integrator, the feedback network returns about half of the output common mode to the input wells. A rise of the output common mode weakens M1, which lowers the stage-1 common mode, which is M2's body, and so strengthens M2 and raises the output common mode further. benches/cm_loop.sp holds its inputs at vcm through 1 F and does not see this path. With the integrator's capacitors in place of that ground (2 pF from each output to the opposite input and 2 pF from each input to vcm) the servo form read 9.4 degrees at fs, -30 C, 0.55 V against 65.4 degrees on the present bench, and the diode form went negative there (-25 and -22 degrees for the two loops).
+A third common-mode loop explains the start-up ring at fs and sf, -30 C, 0.55 V. In the ac bench's transients and in the integrator, the feedback network returns about half of the output common mode to the input wells. A rise of the output common mode weakens M1, which lowers the stage-1 common mode, which is M2's body, and so strengthens M2 and raises the output common mode further. benches/cm_loop.sp holds its inputs at vcm through 1 F and does not see this path. With the integrator's capacitors in place of that ground (2 pF from each output to the opposite input and 2 pF from each input to vcm) the servo form read 9.4 degrees at fs, -30 C, 0.55 V against 65.4 degrees on the present bench. With the ac bench's feedback resistors in that place, the diode form went negative there (-25 and -22 degrees for the two loops).
 
 Raising the loop gain enough to hold the third loop there pushes the 0.65 V corners too far. In every sizing tried, the crossover of loop 2 spreads 3.6 to 4.7 times between fs, -30 C, 0.55 V and sf, -30 C, 0.65 V, and the margins allow about two. At the cold point with the slow nfet, vbn2 sits about 60 mV under vdd and MU2 works in triode, which changes the share of MU2's current that MN2 takes, and that share sets the loop gain. The poles at err (RM against MN's gate) and at vbn (MG against the gates of M4) then cost the margin at the fast end. The pole of vbn2 was 1.30 MHz at tt, 27 C, 0.6 V against a loop-2 crossover of 306 kHz, and 1.40 MHz against 447 kHz at sf, -30 C, 0.65 V, in the servo form. The next attempt needs a loop whose gain does not depend on MU's drain room, and a margin row measured with the integrator's network.
 
@@ -557,7 +557,7 @@ At fs, 70 C, 0.55 V with the outputs held 100 mV from vdd/2, the gain is 40.23 d
 
 The high half carries the loss, as in the first cut. Its M6 keeps 56 mV above Vdsat and its M2 91 mV, so gds6 rises 4.5 times and gds2 2.7 times, and the cancellation of that half falls from 0.645 to 0.160. The low half's nfet load still has 131 mV above Vdsat.
 
-The common-mode sense explains the rest, which the first cut's study left open. The sense pfets take the outputs on their bodies in weak inversion, so their currents are exponential in the output. The loop holds the sum of the two currents at the reference, and the output common mode must rise 24 mV (from -7.2 to +16.6 mV) to do so at the ends of the swing. For signals the loop holds gmb_a va + gmb_b vb at zero, and with the low half weighted 2.8 times more, the loop keeps the low half nearly still and leaves the signal to the high half, which has the least gain. A coupled model of the two halves with this constraint gives a stage-2 gain of -4.63 against -4.67 simulated, and -18.77 against -18.69 at balance. The same model gives -6.25 with a linear sense and -8.23 with the loop removed. The model is work of this issue and is not part of the tool.
+The common-mode sense explains the rest, which the first cut's study left open. The sense pfets take the outputs on their bodies in weak inversion, so their currents are exponential in the output. The loop holds the sum of the two currents at the reference, and the output common mode must rise 24 mV (from -7.2 to +16.6 mV) to do so at the ends of the swing. For signals the loop holds gmb_a va + gmb_b vb at zero, and with the low half weighted 2.8 times more, the loop keeps the low half nearly still and leaves the signal to the high half, which has the least gain. A coupled model of the two halves with this constraint gives a stage-2 gain of -4.63 against -4.67 simulated, and -18.77 against -18.69 at balance. The same model gives -6.25 with a linear sense and -8.23 with the loop removed. The model was a script of the study and is not part of the tool.
 
 Common-mode reference of the outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -725,7 +725,7 @@ The junction current follows the outer sidewall of the end diffusions more than 
 
 Attempt 2 lowers the forward bias directly. The current falls 3.4 times and the conductance 2.8 times for 50 mV, but M1's threshold rises against its replica and the unity-gain frequency falls to 166 kHz at the cold corner. Attempt 3 moves the replica's well with the inputs, so that the stage-1 gate follows M1's threshold again. That recovers the gain and part of the unity-gain frequency, but not the 200 kHz.
 
-These figures put both limits out of reach of forward-biased bulk inputs. From attempt 2, the current falls e-fold for about 41 mV of forward bias at 70 C, and the conductance for about 49 mV. Meeting 0.08 nA needs 6.7 times less current, which is 78 mV less forward bias out of 325 mV. Meeting 0.04 nS needs 350 times less conductance, which is about 285 mV less, leaving the wells within some 40 mV of zero bias. The inputs would then no longer be forward-biased, which is what opens the pfet window at 0.55 V, and 50 mV of it already costs the unity-gain frequency at the cold corner. Both rows therefore carry out_of_reach with these records and stay printed as unmet with their best figures. What matters to the modulator is the integrator's leak, which the next section measures.
+These figures put both limits out of reach of forward-biased bulk inputs. From attempt 2, the current falls e-fold for about 41 mV of forward bias at 70 C, and the conductance for about 49 mV. Meeting 0.08 nA needs 6.7 times less current, which is 78 mV less forward bias out of 325 mV. Meeting 0.04 nS needs 350 times less conductance, which is about 285 mV less, leaving the wells within some 40 mV of zero bias. The inputs would then no longer be forward-biased, which is what opens the pfet window at 0.55 V, and 50 mV of it already costs the unity-gain frequency at the cold corner. Both rows therefore carry out_of_reach with the three records in doc/reports/input_wells and stay printed as unmet with their best figures. What matters to the modulator is the integrator's leak, which the next section measures.
 
 Integrator leak
 ---------------

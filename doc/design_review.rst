@@ -67,7 +67,7 @@ The five cases below were found by reading the plan. Each was tried with the sho
    * - 1
      - The outputs can run away together, and no row looked at the common mode of a transient. The shortest run showed more than the case claimed. The start-up transient of benches/ac.sp, with only resistive feedback, ended with the output common mode swinging from rail to rail, because the common-mode loops of the first starting sizing were unstable on their own.
      - The loops were redesigned (doc/design.rst, Circuit). benches/cm_loop.sp opens each loop at the gate of its MN in a bench view of the netlist and measures its margin by Middlebrook's injection (row cm_loop_pm_deg). benches/integrator.sp runs the OTA in the integrator's capacitive feedback after a reset, kicks the common mode by 50 mV and reads the output common mode 90 us later (row integrator_cm_error_mv). benches/ac.sp takes the worse of the operating point and the end of the start-up into cm_error_mv.
-     - Still open. On the extracted layout both loops keep at least 52.6 degrees at every point, but at sf, -30 C and 0.55 V the pfet gate nodes sit within 20 mV of vss, the loops lose most of their gain, and the common mode oscillates in both transient benches (257 and 252 mV). The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures. The study of the bias revision found a third common-mode loop through the input wells behind the oscillation (doc/design.rst, Bias revision).
+     - Still open. On the extracted layout both loops keep at least 52.6 degrees at every point, but at sf, -30 C and 0.55 V the pfet gate nodes sit within 20 mV of vss, the loops lose most of their gain, and the common mode oscillates in both transient benches (257 and 259 mV). The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures. The study of the bias revision found a third common-mode loop through the input wells behind the oscillation (doc/design.rst, Bias revision).
    * - 2
      - The plan gave no ibias pin voltage, and an ideal 0.5 uA source hides a pin too close to vdd.
      - The port table of doc/design.rst states a maximum pin voltage of vdd - 4 Vt, and the row ibias_headroom_mv holds it at every corner. The mirror input is drawn wide enough that the pin keeps at least 13 mV beyond the 4 Vt at every corner.
@@ -107,14 +107,14 @@ The review of the plan's Revision 1 gave four findings, R1 to R4, and a note on 
      - doc/design.rst gives the CI budget from the measured two-core runs. This change adds no fault. The closing note of each issue gives the two-core CI time.
      - Already handled. No fault was added here.
    * - R3
-     - Did not hold. The decks that signoff writes for sf and fs include the kit's res_high__cap_high and res_low__cap_low files, and one MIM unit of 30 x 30 um and one res_xhigh_po of 0.35 x 25 um, run with those decks' headers, gave 1.818 pF and 184 kOhm at tt, 27 C, 2.040 pF and 212 kOhm at sf, -30 C, and 1.608 pF and 157 kOhm at fs, 70 C. The unity-gain frequency at sf, -30 C, 0.55 V with Cc high is 299 kHz on the extracted layout.
-     - None needed. Scaling the schematic's 327 kHz at that point by the 12.2 % of cap high gives 291 kHz against the 299 kHz found, so the passives reach the models.
+     - Did not hold. The decks that signoff writes for sf and fs include the kit's res_high__cap_high and res_low__cap_low files. One MIM unit of 30 x 30 um and one res_xhigh_po of 0.35 x 25 um, run with those decks' headers, gave 1.818 pF and 184 kOhm at tt, 27 C, 2.040 pF and 212 kOhm at sf, -30 C, and 1.608 pF and 157 kOhm at fs, 70 C, so the passive corners reach the models.
+     - None needed. With Cc 12.2 % high, the unity-gain frequency at sf, -30 C, 0.55 V is 327 kHz on the schematic and 299 kHz on the extracted layout.
      - Already handled. ugf_khz holds the point on the extracted layout.
    * - R4
      - Did not hold for the block. The wells of M7 and M8 sit on vcm, which no loop drives.
      - None needed.
      - Already handled, by the netlist's body nets.
    * - 5
-     - Held in part. The gate node of the whole M4 had its pole at 1.30 MHz against a loop-2 crossover of 306 kHz at tt, 27 C, 0.6 V, and at 1.40 MHz against 447 kHz at sf, -30 C, 0.65 V, in the servo form. It costs part of the margin at the fast corners. The reading also found a third common-mode loop through the input wells, which the loop bench does not open (doc/design.rst, Bias revision).
+     - Held in part. The gate node of the whole M4 had its pole at 1.30 MHz against a loop-2 crossover of 306 kHz at tt, 27 C, 0.6 V, and at 1.40 MHz against 447 kHz at sf, -30 C, 0.65 V, in the servo form. It costs part of the margin at the fast corners. The study also found a third common-mode loop through the input wells, which the loop bench does not open (doc/design.rst, Bias revision).
      - The loop breaks stay at the gates of MN1 and MN2, which close each loop in both forms of the revision, and the servo form adds breaks at the gates of MP1 and MP2. A margin measured with the integrator's capacitors at the inputs is needed for the third loop.
      - Not built yet. It comes with the bias revision, and the third loop stays in signoff/pending under cm_error_mv and integrator_cm_error_mv.
