@@ -269,6 +269,16 @@ test block-1.2 {the shipped block fits the area of its configuration, and every 
         [lmap label [dict get $plan labels] {expr {[lindex $label 1] ? [lindex $label 0] : [continue]}}]
 } -result {1 {vdd vss inp inn outp outn vcm ibias}}
 
+# The committed LEF is held equal to the built one by the sign-off
+test block-1.5 {the plan's area covers the drawn block, whose LEF gives its size, within 2 %} -body {
+    set lef [lathe::read_file [file join $root cells integrator_ota.lef]]
+    if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lef -> width height]} {
+        error "cells/integrator_ota.lef has no SIZE"
+    }
+    set ratio [expr {[lathe::block::area [lathe::block::plan [shipped]]] / ($width * $height)}]
+    list [expr {$ratio >= 1}] [expr {$ratio < 1.02}]
+} -result {1 1}
+
 test block-1.3 {the bench view brings both sides of each loop break out as pins} -body {
     set plan [lathe::block::plan [shipped] 1]
     lmap label [dict get $plan labels] {expr {[lindex $label 1] > 8 ? [lindex $label 0] : [continue]}}

@@ -596,8 +596,13 @@ proc lathe::block::plan {config {open 0}} {
         labels $labels left $left top $top width $width]
 }
 
+# The area runs to the rightmost item, which may pass the widest pair
 proc lathe::block::area {plan} {
-    return [expr {([dict get $plan width] - [dict get $plan left]) * [dict get $plan top]}]
+    set right [dict get $plan width]
+    foreach item [dict get $plan items] {
+        set right [expr {max($right, [dict get $item x] + [lindex [dict get $item size] 0])}]
+    }
+    return [expr {($right - [dict get $plan left]) * [dict get $plan top]}]
 }
 
 # The Magic commands of one terminal's vias and its riser up or down to its bus
