@@ -175,6 +175,15 @@ Three designs of the loop were tried. The figures of the first two come from a s
 
 At sf, -30 C and 0.55 V the third design still fails. The pfets sit at the ceiling of the pfet gate window, so both pfet gate nodes come within 20 mV of vss and MN works in triode. The loops keep their margin but fall to 24 and 30 dB of DC gain and 47 and 55 kHz of crossover, while the unity-gain frequency of the differential gain is above 200 kHz. In the transient benches the feedback network feeds the common mode back with the same sign (second review, case 1), and the slow loops cannot hold it, so the output common mode oscillates. Moving the density down by more fingers in M1 (32 and 36 in place of 26) raised vbp1 by only 15 mV and did not stop the oscillation, because the gate moves by n Vt ln of the width ratio. The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures.
 
+Path through the inputs
+~~~~~~~~~~~~~~~~~~~~~~~
+
+In the integrator the feedback capacitors return half of the output common mode to the inputs. A rise of the inputs weakens M1, which lowers the stage-1 common mode on M2's bodies, which strengthens M2 and raises the outputs. The path is positive feedback, and only the two common-mode loops hold it down. benches/cm_loop.sp holds its inputs at vcm and cannot see it.
+
+benches/input_cm_loop.sp places the OTA in the integrator's capacitors (2 pF from each output to the opposite input and 2 pF from each input to vcm) and opens the path at both inputs at once with equal sources, so that the differential loop stays closed. Large inductors across the feedback capacitors set the operating point, as the reset switches do, and are open from 1 Hz up. The bench combines voltage and current injection as the loop bench does and prints input_cm_margin_db, how far the peak of the return ratio stays under 1 at any frequency. The path's phase stays near -180 degrees up to its peak, so the peak is also its gain margin. The project row asks for 6 dB. A return ratio of at most 0.5 keeps the common-mode peaking that the path adds to at most a factor of 2. tests/benches.test holds the bench against stand-ins whose margin follows from their common-mode gains, two of them 0.1 dB either side of the limit, and one whose path peaks between a high-pass corner and the output pole.
+
+`signoff sim signoff/integrator_ota.toml input_cm_loop` on the extracted netlists of the sign-off run below gives -6.3 dB at sf, -30 C, 0.55 V, where the integrator bench shows the output common mode ringing at 29 kHz on the schematic. The bench's return ratio peaks near 45 kHz there with a phase of -164 degrees. At fs, 70 C the margin is 2.5, 4.5 and 5.9 dB at 0.65, 0.6 and 0.55 V, with the peak near 100 kHz, close to the crossovers of the loops. The other 41 points have at least 9.2 dB. The row stands in signoff/pending. A fix needs the path held down at the cold corner by something other than the loops' gain. Feeding the common mode of each stage's input forward to its sinks is being studied for that.
+
 Bias revision
 -------------
 
@@ -245,7 +254,7 @@ The servo holds every replica and sink at least 54.8 mV beyond 4 Vt and flattens
 
 A third common-mode loop explains the start-up ring at fs and sf, -30 C, 0.55 V. In the ac bench's transients and in the integrator, the feedback network returns about half of the output common mode to the input wells. A rise of the output common mode weakens M1, which lowers the stage-1 common mode, which is M2's body, and so strengthens M2 and raises the output common mode further. benches/cm_loop.sp holds its inputs at vcm through 1 F and does not see this path. With the integrator's capacitors in place of that ground (2 pF from each output to the opposite input and 2 pF from each input to vcm) the servo form read 9.4 degrees at fs, -30 C, 0.55 V against 65.4 degrees on the present bench. With the ac bench's feedback resistors in that place, the diode form went negative there (-25 and -22 degrees for the two loops).
 
-Raising the loop gain enough to hold the third loop there pushes the 0.65 V corners too far. In every sizing tried, the crossover of loop 2 spreads 3.6 to 4.7 times between fs, -30 C, 0.55 V and sf, -30 C, 0.65 V, and the margins allow about two. At the cold point with the slow nfet, vbn2 sits about 60 mV under vdd and MU2 works in triode, which changes the share of MU2's current that MN2 takes, and that share sets the loop gain. The poles at err (RM against MN's gate) and at vbn (MG against the gates of M4) then cost the margin at the fast end. The pole of vbn2 was 1.30 MHz at tt, 27 C, 0.6 V against a loop-2 crossover of 306 kHz, and 1.40 MHz against 447 kHz at sf, -30 C, 0.65 V, in the servo form. The next attempt needs a loop whose gain does not depend on MU's drain room, and a margin row measured with the integrator's network.
+Raising the loop gain enough to hold the third loop there pushes the 0.65 V corners too far. In every sizing tried, the crossover of loop 2 spreads 3.6 to 4.7 times between fs, -30 C, 0.55 V and sf, -30 C, 0.65 V, and the margins allow about two. At the cold point with the slow nfet, vbn2 sits about 60 mV under vdd and MU2 works in triode, which changes the share of MU2's current that MN2 takes, and that share sets the loop gain. The poles at err (RM against MN's gate) and at vbn (MG against the gates of M4) then cost the margin at the fast end. The pole of vbn2 was 1.30 MHz at tt, 27 C, 0.6 V against a loop-2 crossover of 306 kHz, and 1.40 MHz against 447 kHz at sf, -30 C, 0.65 V, in the servo form. The next attempt needs a loop whose gain does not depend on MU's drain room. The row input_cm_margin_db (see Path through the inputs) now measures the margin with the integrator's network.
 
 Device tables
 -------------
@@ -488,6 +497,14 @@ The extracted figures are those of `signoff run signoff/integrator_ota.toml -j 8
      - 27.6 to 940,211
      - sf, -30 C, 0.55 V
      - missed at that point only
+   * - input_cm_margin_db
+     - at least 6 dB
+     - -6.15 to 14.6
+     - -6.34 to 13.0
+     - sf, -30 C, 0.55 V
+     - missed at four points
+
+The row input_cm_margin_db came after that run. Its figures come from `signoff sim signoff/integrator_ota.toml input_cm_loop` on that run's extracted netlists and with --schematic.
 
 The wiring adds capacitance but no resistance, so the DC figures do not move. The unity-gain frequency falls by 8 to 9 % and the phase margin by 5 to 7 degrees, because the wiring on n1a and n1b adds to C1. The common-mode loops lose up to 4.4 degrees.
 

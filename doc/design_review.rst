@@ -67,7 +67,7 @@ The five cases below were found by reading the plan. Each was tried with the sho
    * - 1
      - The outputs can run away together, and no row looked at the common mode of a transient. The shortest run showed more than the case claimed. The start-up transient of benches/ac.sp, with only resistive feedback, ended with the output common mode swinging from rail to rail, because the common-mode loops of the first starting sizing were unstable on their own.
      - The loops were redesigned (doc/design.rst, Circuit). benches/cm_loop.sp opens each loop at the gate of its MN in a bench view of the netlist and measures its margin by Middlebrook's injection (row cm_loop_pm_deg). benches/integrator.sp runs the OTA in the integrator's capacitive feedback after a reset, kicks the common mode by 50 mV and reads the output common mode 90 us later (row integrator_cm_error_mv). benches/ac.sp takes the worse of the operating point and the end of the start-up into cm_error_mv.
-     - Still open. On the extracted layout both loops keep at least 52.6 degrees at every point, but at sf, -30 C and 0.55 V the pfet gate nodes sit within 20 mV of vss, the loops lose most of their gain, and the common mode oscillates in both transient benches (257 and 259 mV). The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures. The study of the bias revision found a third common-mode loop through the input wells behind the oscillation (doc/design.rst, Bias revision).
+     - Still open. On the extracted layout both loops keep at least 52.6 degrees at every point, but at sf, -30 C and 0.55 V the pfet gate nodes sit within 20 mV of vss, the loops lose most of their gain, and the common mode oscillates in both transient benches (257 and 259 mV). The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures. The study of the bias revision found a third common-mode loop through the input wells behind the oscillation (doc/design.rst, Bias revision). benches/input_cm_loop.sp now opens that path in the integrator's capacitors, and its row input_cm_margin_db reads -6.3 dB there and stands in signoff/pending.
    * - 2
      - The plan gave no ibias pin voltage, and an ideal 0.5 uA source hides a pin too close to vdd.
      - The port table of doc/design.rst states a maximum pin voltage of vdd - 4 Vt, and the row ibias_headroom_mv holds it at every corner. The mirror input is drawn wide enough that the pin keeps at least 13 mV beyond the 4 Vt at every corner.
@@ -116,5 +116,5 @@ The review of the plan's Revision 1 gave four findings, R1 to R4, and a note on 
      - Already handled, by the netlist's body nets.
    * - 5
      - Held in part. The gate node of the whole M4 had its pole at 1.30 MHz against a loop-2 crossover of 306 kHz at tt, 27 C, 0.6 V, and at 1.40 MHz against 447 kHz at sf, -30 C, 0.65 V, in the servo form. It costs part of the margin at the fast corners. The study also found a third common-mode loop through the input wells, which the loop bench does not open (doc/design.rst, Bias revision).
-     - The loop breaks stay at the gates of MN1 and MN2, which close each loop in both forms of the revision, and the servo form adds breaks at the gates of MP1 and MP2. A margin measured with the integrator's capacitors at the inputs is needed for the third loop.
-     - Not built yet. It comes with the bias revision, and the third loop stays in signoff/pending under cm_error_mv and integrator_cm_error_mv.
+     - The loop breaks stay at the gates of MN1 and MN2, which close each loop in both forms of the revision, and the servo form adds breaks at the gates of MP1 and MP2. benches/input_cm_loop.sp opens the third loop at the inputs, in the integrator's capacitors, and the row input_cm_margin_db asks for 6 dB of margin (doc/design.rst, Path through the inputs).
+     - Not built yet for the vbn2 pole, which comes with the bias revision. The third loop is measured, misses at four points on the extracted layout (-6.3 dB at sf, -30 C, 0.55 V) and stands in signoff/pending.

@@ -13,6 +13,7 @@ set ac [file join $root benches ac.sp]
 set step [file join $root benches step.sp]
 set cm_loop [file join $root benches cm_loop.sp]
 set integrator [file join $root benches integrator.sp]
+set input_cm_loop [file join $root benches input_cm_loop.sp]
 set pi [expr {acos(-1)}]
 set boltzmann 1.380649e-23
 
@@ -418,13 +419,17 @@ test integrator-missing-cell {a netlist without the OTA fails the run} -body {
 } -returnCodes error -match glob -result {ngspice*}
 
 # The limit of a project row, from the sign-off configuration
-proc row_max {name} {
+proc row_limit {name bound} {
     global root
     set text [lathe::read_file [file join $root signoff integrator_ota.toml]]
-    if {![regexp "name = \"$name\"\n\[^\[\]*\nmax = (\\S+)" $text -> limit]} {
-        error "signoff/integrator_ota.toml has no max for $name"
+    if {![regexp "name = \"$name\"\n\[^\[\]*\n$bound = (\\S+)" $text -> limit]} {
+        error "signoff/integrator_ota.toml has no $bound for $name"
     }
     return $limit
+}
+
+proc row_max {name} {
+    return [row_limit $name max]
 }
 
 # The start and the end of the integrator bench's hold
@@ -493,6 +498,61 @@ test integrator-leak-dead {outputs that hold nothing count as the whole step los
         [expr {[dict get $figures integrator_leak_ppm] > [row_max integrator_leak_ppm]}] \
         [regexp -line {^integrator: the output holds} [run_log $integrator dead_outputs]]
 } -result {1000000 1 1}
+
+# Margin of the stand-in's common-mode path around the integrator's
+# capacitors. The feedback capacitor's share of the output common mode reaches
+# the inputs, and both stages and an added path pass it on, all at DC.
+proc input_cm_margin {p} {
+    dict with p {}
+    set divider [expr {$feedback_cap / ($feedback_cap + $sample_cap)}]
+    set gain [expr {$gm1 * $gm2 / (($g1 + $gcm1) * ($g2 + $gcm2))}]
+    if {[info exists cm_path_g]} {
+        set gain [expr {$gain + $cm_path_g / ($g2 + $gcm2)}]
+    }
+    return [expr {-20 * log10($divider * $gain)}]
+}
+
+proc input_cm_case {addition} {
+    global input_cm_loop
+    set p [dict merge [parameters [case two_pole]] [parameters $input_cm_loop] [parameters [case $addition]]]
+    set figures [run $input_cm_loop two_pole $addition]
+    set margin [dict get $figures input_cm_margin_db]
+    set limit [row_limit input_cm_margin_db min]
+    list [misses $figures [list input_cm_margin_db [input_cm_margin $p] 0.05]] \
+        [expr {$margin < $limit}] [expr {abs($margin - $limit) < 0.2}]
+}
+
+test input-cm-stages {a path through both stages of a stand-in, which peaks at low frequencies} -body {
+    set p [dict merge [parameters [case two_pole]] [parameters $input_cm_loop]]
+    misses [run $input_cm_loop two_pole] [list input_cm_margin_db [input_cm_margin $p] 0.05]
+} -result {}
+
+test input-cm-past {a path just past the limit} -body {
+    input_cm_case add_input_cm_past
+} -result {{} 1 1}
+
+test input-cm-inside {a path just inside the limit} -body {
+    input_cm_case add_input_cm_inside
+} -result {{} 0 1}
+
+# With stage 1 held quiet, the path is a high-pass into the output pole, so the
+# return ratio is small at 1 Hz and peaks at the geometric mean of the corners.
+test input-cm-band {the margin is taken at the peak, not at the start of the sweep} -body {
+    set p [dict merge [parameters [case two_pole]] [parameters $input_cm_loop] [parameters [case add_input_cm_band]]]
+    dict with p {}
+    set output_c [expr {$c2 + [number $cload] + $sample_cap * $feedback_cap / ($sample_cap + $feedback_cap)}]
+    set output_corner [expr {($g2 + $gcm2) / (2 * $pi * $output_c)}]
+    set band_corner [expr {1 / (2 * $pi * $band_r * $band_c)}]
+    set peak [expr {$feedback_cap / ($feedback_cap + $sample_cap) * $band_g / ($g2 + $gcm2) \
+        / (1 + $band_corner / $output_corner)}]
+    set figures [run $input_cm_loop two_pole add_input_cm_band]
+    list [misses $figures [list input_cm_margin_db [expr {-20 * log10($peak)}] 0.05]] \
+        [expr {[dict get $figures input_cm_loop_dc_db] < -20 * log10($peak) - 40}]
+} -result {{} 1}
+
+test input-cm-missing-cell {a netlist without the OTA fails the run} -body {
+    run $input_cm_loop cm_loops
+} -returnCodes error -match glob -result {ngspice*}
 
 # The ac bench on the real OTA, with the sum of the branch currents from vdd
 # added right after its operating point
