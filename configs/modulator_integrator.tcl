@@ -19,15 +19,21 @@ l_min_um 0.35
 # Starting sizing: fingers of 2 um on each device of one half, see doc/design.rst
 sizing {
     m1  {fingers 26 l 2}
-    m3  {fingers 30 l 4}
+    m3  {fingers 7 l 4}
+    m3f {fingers 23 l 4}
+    mf1 {fingers 4 l 2}
+    mq1 {fingers 8 l 4}
     m7  {fingers 6 l 2}
     m5  {fingers 6 l 2}
     m2  {fingers 56 l 1}
-    m4  {fingers 140 l 4}
+    m4  {fingers 70 l 4}
+    m4f {fingers 70 l 4}
+    mf2 {fingers 4 l 1}
+    mq2 {fingers 7 l 4}
     m8  {fingers 28 l 1}
     m6  {fingers 28 l 1}
     rc  {w 0.35 l 25}
-    cc  {w 30 l 30 units 1}
+    cc  {w 30 l 28 units 1}
     mb  {fingers 20 l 4}
     mrp {fingers 4 l 4}
     mrn {fingers 2 l 4}

@@ -22,6 +22,8 @@ err is the loop's only high-impedance node, so the loop integrates there and hol
 
 The loop has two gain stages because the pfet gate node must come within a few millivolts of either rail at the ends of the pfet gate window. With one stage, the output device fell into triode there and left up to 200 mV of common-mode error.
 
+Each stage also feeds its input common mode forward to its loads, so that the stage's output common mode does not follow it. In stage 1, MF1a and MF1b copy M1a and M1b at a smaller width, with the same gate and L and with their bodies on inp and inn. Both drain into the nfet diode MQ1 on node q1, where the differential signal cancels and the common-mode current remains. M3Fa and M3Fb mirror it from q1 and carry most of each load's current, and M3a and M3b keep the rest on ibias. A rise of the input common mode weakens M1 and its copy together, so the loads give way by nearly as much as M1 does. Stage 2 repeats this with MF2 on the bodies n1a and n1b, the diode pair MQ2a and MQ2b on q2, and M4F beside M4. The feedforward breaks the positive-feedback path that the integrator's capacitors close through the inputs (see Path through the inputs). The copies share their gate with the stage, so the common-mode loops lose the same share of their authority, and the stage currents rest on the difference between the loads on ibias and the mirrored share. One finger less in MQ2 raises the stage-2 current by about 7 % at tt, 27 C, 0.6 V.
+
 Ports
 -----
 
@@ -73,26 +75,56 @@ The sizes are a starting sizing, chosen from the window study with the calculati
      - 6 each
      - 2
      - 74 nA each branch
-   * - load, stage 1
+   * - load on ibias, stage 1
      - M3a, M3b
-     - 30 each
+     - 7 each
      - 4
-     - 0.74 uA each
+     - 0.17 uA each
+   * - feedforward load, stage 1
+     - M3Fa, M3Fb
+     - 23 each
+     - 4
+     - 0.55 uA each
+   * - feedforward copy of M1
+     - MF1a, MF1b
+     - 4 each
+     - 2
+     - 98 nA each
+   * - feedforward diode, stage 1
+     - MQ1
+     - 8
+     - 4
+     - 0.20 uA
    * - input, stage 2
      - M2a, M2b
      - 56 each
      - 1
-     - 2.82 uA each
+     - 3.10 uA each
    * - self-cascode, stage 2
      - M6, M8
      - 28 each
      - 1
-     - 0.61 uA each branch
-   * - load, stage 2
+     - 0.67 uA each branch
+   * - load on ibias, stage 2
      - M4a, M4b
-     - 140 each
+     - 70 each
      - 4
-     - 3.44 uA each
+     - 1.72 uA each
+   * - feedforward load, stage 2
+     - M4Fa, M4Fb
+     - 70 each
+     - 4
+     - 2.06 uA each
+   * - feedforward copy of M2
+     - MF2a, MF2b
+     - 4 each
+     - 1
+     - 0.21 uA each
+   * - feedforward diode, stage 2
+     - MQ2a, MQ2b
+     - 7 each
+     - 4
+     - 0.21 uA each
    * - mirror input
      - MB
      - 20
@@ -100,9 +132,9 @@ The sizes are a starting sizing, chosen from the window study with the calculati
      - 0.5 uA
    * - Cc
      - cap_mim_m3_1
-     - one 30 x 30 um unit each
+     - one 30 x 28 um unit each
      -
-     - 1.8 pF
+     - 1.7 pF
    * - Rc
      - res_xhigh_po
      - w = 0.35 um, l = 25 um each
@@ -136,7 +168,7 @@ The devices of each common-mode loop are the same in both stages.
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-The figures below use one finger's small-signal parameters from an ngspice operating point at tt, 27 C and 0.6 V, multiplied by the finger count. The operating point is that of the first starting sizing, whose branch currents differ from this one's by at most 3 %.
+The figures below use one finger's small-signal parameters from an ngspice operating point at tt, 27 C and 0.6 V, multiplied by the finger count. The operating point is that of the first starting sizing, before the common-mode feedforward, with Cc of one 30 x 30 um unit. Its stage-1 currents differ from this sizing's by at most 3 %, and its stage-2 current is 9 % lower.
 
 The nfet loads carry 30/20 and 140/20 of the 0.5 uA reference, which is 0.75 and 3.5 uA. The pfets of stage 1 have 26 squares in M1 and 3 squares in the series pair M5 and M7, so their density is 0.74 uA / 29 = 25 nA per square. Stage 2 has 112 squares in M2 and 28 in M6 and M8, so its density is 3.44 uA / 140 = 25 nA per square. The window study gives 14.5 to 28.1 nA per square at L = 2 um and 17.9 to 31.2 nA per square at L = 1 um, so both densities lie inside. Stage 1 sits 10 % below its ceiling, and at sf, -30 C and 0.55 V its loop drives vbp1 to within 20 mV of vss.
 
@@ -173,7 +205,7 @@ Three designs of the loop were tried. The figures of the first two come from a s
      - MP of 8 fingers at L = 0.5 um, MN of 32 fingers at L = 1 um, CM of 1.8 pF and RM of 1.47 MOhm
      - At least 53 degrees in both loops at all 45 points of the sign-off. The transients settle at 44 of them.
 
-At sf, -30 C and 0.55 V the third design still fails. The pfets sit at the ceiling of the pfet gate window, so both pfet gate nodes come within 20 mV of vss and MN works in triode. The loops keep their margin but fall to 24 and 30 dB of DC gain and 47 and 55 kHz of crossover, while the unity-gain frequency of the differential gain is above 200 kHz. In the transient benches the feedback network feeds the common mode back with the same sign (second review, case 1), and the slow loops cannot hold it, so the output common mode oscillates. Moving the density down by more fingers in M1 (32 and 36 in place of 26) raised vbp1 by only 15 mV and did not stop the oscillation, because the gate moves by n Vt ln of the width ratio. The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures.
+At sf, -30 C and 0.55 V the third design runs out of room. The pfets sit at the ceiling of the pfet gate window, so both pfet gate nodes come within 20 mV of vss and MN works in triode. The loops keep their margin but fall to 24 and 30 dB of DC gain and 47 and 55 kHz of crossover, while the unity-gain frequency of the differential gain is above 200 kHz. In the transient benches the feedback network feeds the common mode back with the same sign (second review, case 1). Before the common-mode feedforward the slow loops could not hold it there, and the output common mode oscillated. Moving the density down by more fingers in M1 (32 and 36 in place of 26) raised vbp1 by only 15 mV and did not stop the oscillation, because the gate moves by n Vt ln of the width ratio. The feedforward now holds that path down without the loops' gain, and cm_error_mv and integrator_cm_error_mv are met at every point.
 
 Path through the inputs
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -182,12 +214,50 @@ In the integrator the feedback capacitors return half of the output common mode 
 
 benches/input_cm_loop.sp places the OTA in the integrator's capacitors (2 pF from each output to the opposite input and 2 pF from each input to vcm) and opens the path at both inputs at once with equal sources, so that the differential loop stays closed. Large inductors across the feedback capacitors set the operating point, as the reset switches do, and are open from 1 Hz up. The bench combines voltage and current injection as the loop bench does and prints input_cm_margin_db, how far the peak of the return ratio stays under 1 at any frequency. The path's phase stays near -180 degrees up to its peak, so the peak is also its gain margin. The project row asks for 6 dB. A return ratio of at most 0.5 keeps the common-mode peaking that the path adds to at most a factor of 2. tests/benches.test holds the bench against stand-ins whose margin follows from their common-mode gains, two of them 0.1 dB either side of the limit, and one whose path peaks between a high-pass corner and the output pole.
 
-`signoff sim signoff/integrator_ota.toml input_cm_loop` on the extracted netlists of the sign-off run below gives -6.3 dB at sf, -30 C, 0.55 V, where the integrator bench shows the output common mode ringing at 29 kHz on the schematic. The bench's return ratio peaks near 45 kHz there with a phase of -164 degrees. At fs, 70 C the margin is 2.5, 4.5 and 5.9 dB at 0.65, 0.6 and 0.55 V, with the peak near 100 kHz, close to the crossovers of the loops. The other 41 points have at least 9.2 dB. The row stands in signoff/pending. A fix needs the path held down at the cold corner by something other than the loops' gain. Feeding the common mode of each stage's input forward to its sinks is being studied for that.
+Before the common-mode feedforward, `signoff sim signoff/integrator_ota.toml input_cm_loop` on the extracted netlists of the block gave -6.3 dB at sf, -30 C, 0.55 V, where the integrator bench showed the output common mode ringing at 29 kHz on the schematic. The bench's return ratio peaked near 45 kHz there with a phase of -164 degrees. At fs, 70 C the margin was 2.5, 4.5 and 5.9 dB at 0.65, 0.6 and 0.55 V, with the peak near 100 kHz, close to the crossovers of the loops. The other 41 points had at least 9.2 dB.
+
+The common-mode feedforward (see Circuit) takes the path apart in each stage, so that it no longer rests on the loops' gain at the cold corner. Its share f is the fraction of each load's fingers on the feedforward diode. The study below ran on copies of the block's schematic netlist with `signoff sim ... --schematic --samples 0` at all 45 points. It gives the worst figure of each kind. The block's own row comes from its netlist with Cc of 30 x 30 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feedforward
+     - input_cm_margin_db
+     - ugf_khz
+     - phase_margin_deg
+     - Note
+   * - none (block before the change)
+     - -6.15
+     - 246.7
+     - 59.7
+     - cm_error_mv 251 mV
+   * - stage 2 only, f = 0.85, copy of 12 fingers a half
+     - 9.68
+     - 237.0
+     - 50.9
+     - stage-2 current 2.0 to 5.1 uA a half over the corners
+   * - stage 1 only, f = 0.8, copy of 4 fingers a half
+     - 7.01
+     - 227.8
+     - 58.2
+     - f = 0.87 gave 10.5 dB but 199 kHz
+   * - both, f = 0.7 in each, copies of 4 and 6 fingers
+     - 12.51
+     - 231.9
+     - 59.6
+     - MQ2 of 23 fingers, which took the plan to 20,163 um2
+   * - both, f = 0.77 in stage 1 and 0.5 in stage 2, copies of 4 fingers (this block)
+     - 9.83
+     - 232.6
+     - 62.5
+     - MQ2 of 14 fingers fits beside M3. With Cc cut to 30 x 28 um, 9.69 dB, 224 kHz and 53.7 degrees on the extracted layout
+
+The share in stage 1 sets most of the margin, and a larger copy helps stage 2 because q2 carries the gate capacitance of all of M4F, whose pole falls as the copy's current does. With f near 0.85 in one stage the stage current rests on a small difference between two large currents and drifts over the corners, which costs phase margin in stage 2 and unity-gain frequency in stage 1. The block takes a moderate share in each stage. Stage 1's copy puts four more fingers on each input, and the input current rises from 0.525 to about 0.76 nA at ss, 70 C, 0.65 V on the schematic. The copy's own wells account for about 0.06 nA of that. The rest comes with a higher stage-1 current at that corner, which was not traced further. Both input rows were out of reach before and stay so.
 
 Bias revision
 -------------
 
-The plan's revised Bias section takes each stage's pfet gate from a pfet replica and lets each common-mode loop drive the gates of its stage's whole nfet load. Two forms of it were built on copies of the project and run on the schematic at all 45 points with `signoff sim ... ac cm_loop integrator --schematic --samples 0`. Neither is in the block yet, because each misses a row that the block meets today. This section records both, so that the next attempt starts from them.
+The plan's revised Bias section takes each stage's pfet gate from a pfet replica and lets each common-mode loop drive the gates of its stage's whole nfet load. Two forms of it were built on copies of the project, before the common-mode feedforward, and run on the schematic at all 45 points with `signoff sim ... ac cm_loop integrator --schematic --samples 0`. Neither is in the block, because each missed a row that the block met. This section records both, so that the next attempt starts from them. The common-mode rows that the revision was meant to meet are now met by the feedforward (see Path through the inputs), with the pfet gate nodes still driven by the loops.
 
 Both forms share these changes to the circuit above. The gates of M3a/b move from ibias to vbn1 and those of M4a/b to vbn2. MN1 and MN2 pull vbn1 and vbn2 in place of the pfet gate nodes. In each stage MU, a pfet with its gate on the stage's pfet gate node and its body on vcm, feeds the nfet diode MG on vbn, so that both sides of each branch follow the replica. MK, an nfet with its gate on ibias, sinks the replica's current.
 
@@ -210,7 +280,7 @@ The worst figure of each row over the 45 points is given below. The servo's loop
    :header-rows: 1
 
    * - Row
-     - Block today, extracted
+     - Block before the feedforward, extracted
      - Diode replica
      - Replica servo
    * - supply_current_ua
@@ -302,14 +372,14 @@ The block is built in rows from the bottom, all as wide as the wider input pair.
      - M1 and M2, in the cells input_pair_1 and input_pair_2
      - four halves in four n-wells, A B B A, with a dummy in its own well at each end, and a closed substrate ring round the pair
    * - 3 to 10
-     - M4, and over it Cc and CM
-     - one piece of 35 fingers in each row, a b b a a b b a from the bottom. The four MIM units lie over these rows
+     - M4 and M4F, and over them Cc and CM
+     - one piece of 35 fingers in each row, M4a M4Fa M4b M4Fb M4b M4Fb M4a M4Fa from the bottom, so that each role goes a b b a. The four MIM units lie over these rows
    * - 11 and 12
-     - M3
-     - 30 fingers of M3a, then 30 of M3b
+     - M3, M3F and MQ2
+     - M3a, M3Fa and MQ2a in one row, and the b halves in the next
    * - 13
-     - Rc, RM1 and RM2
-     - res_xhigh_po drawn as snakes of 6 and 48 segments
+     - Rc, RM1 and RM2, then MF2a, MF2b and MQ1
+     - res_xhigh_po drawn as snakes of 6 and 48 segments. Each MF2 half has its own n-well on n1a or n1b
    * - 14
      - MB and MRN, and MD1, MO1 and MN1 of the stage-1 loop
      - each nfet in its own p-tap ring
@@ -320,158 +390,160 @@ The block is built in rows from the bottom, all as wide as the wider input pair.
      - M8 and M6
      - the same as M7 and M5
    * - 17
-     - MRP, MS, MR and MP of both loops
-     - each pfet in its own n-well
+     - MRP, MS, MR and MP of both loops, then MF1a and MF1b
+     - each pfet in its own n-well. MF1's wells sit on the inputs outside the pairs' guard rings
+
+A stack takes several roles. Each role is cut into pieces of at most one row's width, and the pieces of one step share a row where they fit together, as M3, M3F and MQ2 do. Otherwise each piece has its own row, as for M4 and M4F.
 
 Each transistor carries its drain and source on two m2 tracks over its diffusion, its gate on an m1 bar over the upper gate contacts, and a strap on m2 over the lower line of its tap ring, which ties an n-well to its body net or a p-tap ring to vss. From each terminal an m3 riser goes to an m4 bus of its net over the same row. The buses of a net meet on a vertical m3 spine at the left of the rows. Each port, and n1a and n1b, is labelled on its spine along its whole length. Every riser of a row has its own x, one pitch of 0.7 um from the next, so no two nets cross on one layer. The capacitors' risers join the buses of the first M3 row. The bottom plate of each Cc is on its output, as the plan asks, and that of each CM is on vss.
 
 Magic's extraction reports the length of a res_xhigh_po snake as the drawn segments plus 1.2 um for the heads and 0.13 um for each bend, which was measured on snakes of 2, 8 and 16 segments. The tool draws each segment so that the extracted length is the sized one. Magic writes the resistor's marker layer only into the first GDS of a session that holds the resistor, so the magic step draws the block and its bench view in two Magic runs.
 
-Figures of the schematic and the extracted layout
--------------------------------------------------
+Figures of the extracted layout
+------------------------------
 
-The extracted figures are those of `signoff run signoff/integrator_ota.toml -j 8` on this layout, which CI repeats. The schematic figures come from the same run on a copy of the configuration with no layout for the block, so that signoff held the schematic to every row. Both runs use the locked corners, whose slow sections take the resistors and capacitors high and whose fast sections take them low. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at tt. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV. The worst point is the one on the extracted layout.
+The figures of this block are those of `signoff run signoff/integrator_ota.toml -j 7` on this layout, which CI repeats. The figures before the common-mode feedforward come from the same run on the block of the previous issue, whose Cc was one 30 x 30 um unit. input_cm_margin_db came after that run, so its figure before the change comes from `signoff sim signoff/integrator_ota.toml input_cm_loop` on that run's extracted netlists. Both runs use the locked corners, whose slow sections take the resistors and capacitors high and whose fast sections take them low. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at tt. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV. The worst point is the one of this block.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Schematic
-     - Extracted layout
+     - Before the feedforward
+     - This block
      - Worst at
-     - Status on the layout
+     - Status
    * - gain_db
      - at least 50 dB
      - 50.8 to 61.1
-     - 50.8 to 61.1
+     - 50.7 to 61.2
      - ff, 70 C, 0.55 V
      - met
    * - ugf_khz
      - at least 200 kHz
-     - 247 to 365
      - 226 to 332
-     - ss, 70 C, 0.55 V
+     - 224 to 354
+     - ss, -30 C, 0.55 V
      - met
    * - phase_margin_deg
      - at least 50 deg
-     - 59.7 to 83.4
      - 54.1 to 76.4
+     - 53.7 to 74.2
      - fs, 70 C, 0.65 V
      - met
    * - supply_current_ua
      - at most 25 uA
      - 10.5 to 13.7
-     - 10.5 to 13.7
-     - ff, -30 C, 0.55 V
+     - 11.6 to 15.6
+     - sf, 70 C, 0.65 V
      - met
    * - latch
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, 70 C, 0.65 V
+     - tt, -30 C, 0.55 V
      - met
    * - mc_gain_db_cold_low
      - at least 40 dB
-     - 50.9 to 53.3
      - 50.8 to 53.8
-     - tt, -30 C, 0.55 V, sample 21
+     - 50.2 to 53.8
+     - tt, -30 C, 0.55 V, sample 36
      - met
    * - mc_gain_db_cold_high
      - at least 40 dB
-     - 57.7 to 61.7
      - 56.5 to 63.3
-     - tt, -30 C, 0.65 V, sample 19
+     - 55.8 to 64.2
+     - tt, -30 C, 0.65 V, sample 36
      - met
    * - mc_gain_db_hot_low
      - at least 40 dB
-     - 49.5 to 52.7
      - 49.8 to 52.7
-     - tt, 70 C, 0.55 V, sample 21
+     - 48.6 to 52.2
+     - tt, 70 C, 0.55 V, sample 28
      - met
    * - mc_gain_db_hot_high
      - at least 40 dB
-     - 55.9 to 61
      - 55 to 62
-     - tt, 70 C, 0.65 V, sample 19
+     - 53.6 to 62.2
+     - tt, 70 C, 0.65 V, sample 36
      - met
    * - mc_latch_cold_low
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, -30 C, 0.55 V, sample 9
+     - tt, -30 C, 0.55 V, sample 1
      - met
    * - mc_latch_cold_high
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, -30 C, 0.65 V, sample 9
+     - tt, -30 C, 0.65 V, sample 1
      - met
    * - mc_latch_hot_low
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, 70 C, 0.55 V, sample 9
+     - tt, 70 C, 0.55 V, sample 1
      - met
    * - mc_latch_hot_high
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, 70 C, 0.65 V, sample 9
+     - tt, 70 C, 0.65 V, sample 1
      - met
    * - area_um2
      - at most 20000 um2
-     - -
      - 17841
+     - 19,204
      - bounding box
      - met
    * - noise_1k
      - no limit (nV/rtHz)
      - 245 to 329
-     - 245 to 329
-     - fs, 70 C, 0.55 V
+     - 246 to 336
+     - tt, -30 C, 0.55 V
      - measured, no limit
    * - cmrr_1k
      - no limit (dB)
-     - 34.8 to 81.8
      - 35.2 to 71.7
-     - tt, -30 C, 0.55 V, sample 8
+     - 34.3 to 81.7
+     - tt, -30 C, 0.55 V, sample 1
      - measured, no limit
    * - slew
      - no limit (V/us)
-     - 0.0881 to 0.139
      - 0.087 to 0.131
-     - ss, 70 C, 0.55 V
+     - 0.0853 to 0.143
+     - tt, -30 C, 0.55 V
      - measured, no limit
    * - cm_error_mv
      - at most 30 mV
-     - 1.32 to 251
      - 1.32 to 257
-     - sf, -30 C, 0.55 V
-     - missed
+     - 0.598 to 17.8
+     - fs, -30 C, 0.55 V
+     - met
    * - integrator_cm_error_mv
      - at most 30 mV
-     - 0.396 to 259
      - 0.397 to 259
-     - sf, -30 C, 0.55 V
-     - missed
+     - 0.27 to 15.2
+     - fs, -30 C, 0.55 V
+     - met
    * - swing_gain_db
      - at least 50 dB
      - 40 to 52.5
-     - 40 to 52.5
-     - fs, 70 C, 0.55 V, offset -100 mV
+     - 39.7 to 52.4
+     - ff, 70 C, 0.55 V, offset -100 mV
      - missed
    * - swing_latch
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, 70 C, 0.65 V, offset 100 mV
+     - tt, -30 C, 0.55 V, offset -100 mV
      - met
    * - cm_loop_pm_deg
      - at least 45 deg
-     - 57 to 68.7
      - 52.6 to 61.9
-     - ff, -30 C, 0.65 V
+     - 72.6 to 90.1
+     - sf, -30 C, 0.55 V
      - met
    * - ibias_headroom_mv
      - at least 0 mV
@@ -482,31 +554,29 @@ The extracted figures are those of `signoff run signoff/integrator_ota.toml -j 8
    * - input_current_na
      - at most 0.08 nA
      - 0.0069 to 0.525
-     - 0.0069 to 0.525
+     - 0.00875 to 0.761
      - ss, 70 C, 0.65 V
      - missed, out of reach
    * - input_conductance_ns
      - at most 0.04 nS
      - 0.647 to 13.7
-     - 0.647 to 13.7
-     - ss, 70 C, 0.65 V
+     - 0.643 to 19.5
+     - sf, 70 C, 0.65 V
      - missed, out of reach
    * - integrator_leak_ppm
      - at most 3900 ppm
-     - not run
      - 27.6 to 940,211
-     - sf, -30 C, 0.55 V
-     - missed at that point only
+     - 24.9 to 351
+     - ff, 70 C, 0.55 V
+     - met
    * - input_cm_margin_db
      - at least 6 dB
-     - -6.15 to 14.6
      - -6.34 to 13.0
+     - 9.69 to 19.2
      - sf, -30 C, 0.55 V
-     - missed at four points
+     - met
 
-The row input_cm_margin_db came after that run. Its figures come from `signoff sim signoff/integrator_ota.toml input_cm_loop` on that run's extracted netlists and with --schematic.
-
-The wiring adds capacitance but no resistance, so the DC figures do not move. The unity-gain frequency falls by 8 to 9 % and the phase margin by 5 to 7 degrees, because the wiring on n1a and n1b adds to C1. The common-mode loops lose up to 4.4 degrees.
+The wiring adds capacitance but no resistance, so the DC figures do not move. `signoff sim signoff/integrator_ota.toml ac --schematic --samples 0` on this block gives 244 kHz and 60.2 degrees at the worst points, so the wiring costs 8 % of the unity-gain frequency and 6.5 degrees of phase margin, because the wiring on n1a and n1b adds to C1. The sizing of Cc took that into account, and it is the lever that holds the unity-gain frequency 10 % above its limit. The supply current needed none, as its worst figure, 15.6 uA, is 38 % under the limit. With one 30 x 30 um unit, this block had 215 kHz after extraction, and 28 um in place of 30 um brought it to 224 kHz, 12 % above the limit, for 2.3 degrees of phase margin.
 
 An earlier layout had the bottom plate of each CM on the node between CM and RM, over the wiring of the M4 rows. Its parasitic capacitance of about 100 fF formed a pole with RM's 1.47 MOhm near the loops' crossover, and the loops kept only 38.1 degrees at fs, -30 C, 0.65 V (a sign-off run on that layout with typical passives). Trial runs of the bench view with added capacitors at that point showed the loops to be most sensitive at err and at the node between CM and RM, and least at the pfet gate nodes and the outputs. RM now comes first from err and CM sits on the vss side, where its bottom plate is shorted, which gives the same network at err.
 
@@ -679,6 +749,8 @@ CI runs on two cores. The figures below come from .ci/run on a clean clone of ma
      -
      - about 46 min
 
+benches/input_cm_loop.sp came later. Its 45 runs took 3 min 28 s of one core on the extracted block (`signoff sim` with two workers), which adds under 2 min to the spec stage on two cores. The closing note of each issue gives the measured two-core time of .ci/run.
+
 One ac run on the extracted block at tt, 27 C and 0.6 V took 17.6 s on one core, of which 8 s were the model load and the operating point and 6 s the two transients that judge a latch. The fault cc_fifth runs the phase-margin row alone, 45 ac runs on one core, and sets the length of the fault stage.
 
 Input wells
@@ -776,6 +848,6 @@ At the hot corners the bench reads less than this estimate. In the study of the 
 Figures
 ~~~~~~~
 
-On the extracted layout (`signoff run -j 6 signoff/integrator_ota.toml` on this block) the leak is 27.6 to 371 ppm at 44 of the 45 points, at most a tenth of the limit, with the largest at ff, 70 C and 0.65 V. At sf, -30 C and 0.55 V the output common mode oscillates, as in cm_error_mv, and the hold loses the whole output (940,211 ppm). The row stands in signoff/pending for that point. In the study of the diode-replica form, whose common mode holds there, the schematic met the row at all 45 points with 244 ppm at worst.
+On the extracted layout (`signoff run -j 7 signoff/integrator_ota.toml` on this block) the leak is 24.9 to 351 ppm at all 45 points, at most a tenth of the limit, with the largest at ff, 70 C and 0.55 V. Before the common-mode feedforward the output common mode oscillated at sf, -30 C and 0.55 V, and the hold lost the whole output there (940,211 ppm).
 
 tests/benches.test holds the figure against stand-ins with a known conductance between the inputs, which the common mode does not see. One case leaks 4.8 % past the limit and one 5.1 % inside it, and each agrees with the hand figure within 0.5 %. A negative conductance grows the output, and the bench counts the growth as a leak of the same size. A stand-in whose outputs hold nothing gives 1000000 ppm, and a netlist without the OTA fails the run.

@@ -67,7 +67,7 @@ The five cases below were found by reading the plan. Each was tried with the sho
    * - 1
      - The outputs can run away together, and no row looked at the common mode of a transient. The shortest run showed more than the case claimed. The start-up transient of benches/ac.sp, with only resistive feedback, ended with the output common mode swinging from rail to rail, because the common-mode loops of the first starting sizing were unstable on their own.
      - The loops were redesigned (doc/design.rst, Circuit). benches/cm_loop.sp opens each loop at the gate of its MN in a bench view of the netlist and measures its margin by Middlebrook's injection (row cm_loop_pm_deg). benches/integrator.sp runs the OTA in the integrator's capacitive feedback after a reset, kicks the common mode by 50 mV and reads the output common mode 90 us later (row integrator_cm_error_mv). benches/ac.sp takes the worse of the operating point and the end of the start-up into cm_error_mv.
-     - Still open. On the extracted layout both loops keep at least 52.6 degrees at every point, but at sf, -30 C and 0.55 V the pfet gate nodes sit within 20 mV of vss, the loops lose most of their gain, and the common mode oscillates in both transient benches (257 and 259 mV). The rows cm_error_mv and integrator_cm_error_mv stand in signoff/pending with their figures. The study of the bias revision found a third common-mode loop through the input wells behind the oscillation (doc/design.rst, Bias revision). benches/input_cm_loop.sp now opens that path in the integrator's capacitors, and its row input_cm_margin_db reads -6.3 dB there and stands in signoff/pending.
+     - Fixed, met on the extracted layout. At sf, -30 C and 0.55 V the pfet gate nodes still sit near vss and the loops lose most of their gain. The study of the bias revision found a third common-mode loop through the input wells behind the oscillation there (doc/design.rst, Bias revision), and benches/input_cm_loop.sp opens it in the integrator's capacitors (row input_cm_margin_db). A common-mode feedforward in each stage holds that path down (doc/design.rst, Path through the inputs). On the extracted layout the path keeps 9.7 dB of margin, the loops 72.6 degrees, and cm_error_mv and integrator_cm_error_mv are at most 17.8 and 15.2 mV.
    * - 2
      - The plan gave no ibias pin voltage, and an ideal 0.5 uA source hides a pin too close to vdd.
      - The port table of doc/design.rst states a maximum pin voltage of vdd - 4 Vt, and the row ibias_headroom_mv holds it at every corner. The mirror input is drawn wide enough that the pin keeps at least 13 mV beyond the 4 Vt at every corner.
@@ -88,7 +88,7 @@ The five cases below were found by reading the plan. Each was tried with the sho
 Review of the bias revision
 ---------------------------
 
-The review of the plan's Revision 1 gave four findings, R1 to R4, and a note on the stage-2 loop, all from reading. Each was tried with the shortest run that could show it. The bias revision itself is not in the block yet (doc/design.rst, Bias revision), so the cases that depend on it were run on the study's copies.
+The review of the plan's Revision 1 gave four findings, R1 to R4, and a note on the stage-2 loop, all from reading. Each was tried with the shortest run that could show it. The bias revision is not in the block (doc/design.rst, Bias revision), so the cases that depend on it were run on the study's copies.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The review of the plan's Revision 1 gave four findings, R1 to R4, and a note on 
    * - R1
      - Held. With the diode replica the sinks MK1 and MK2 fell to 59 and 49 mV short of 4 Vt at sf, -30 C, 0.55 V, and the replica diodes MP1 and MP2 to 57 and 68 mV short at fs, 70 C, 0.65 V. The supply current spread from 9.0 to 21.9 uA over the corners.
      - A bulk-driven servo holds each replica's drain at vcm and drives the stage's pfet gate node, with a Miller MIM unit for its dominant pole. On the schematic it kept every replica and sink at least 54.8 mV beyond 4 Vt, its own loops at least 81.7 degrees, and the current within 12.2 to 15.8 uA.
-     - Still open, with the bias revision (issue 8). The servo's capacitors push the block past 20,000 um2, and its common-mode loops miss 45 degrees at sf, -30 C, 0.65 V. The headroom figures and the servo margins come with it.
+     - Not built yet. The block keeps its pfet gate nodes on the common-mode loops, which the common-mode feedforward now relieves, so it has no replica to which the rule could apply. The servo's capacitors took the block past 20,000 um2, and its common-mode loops missed 45 degrees at sf, -30 C, 0.65 V. The servo stays on record for a later bias revision.
    * - R2
      - Held in part. The two-core CI of the whole layout and the device tables took 43 min 34 s to 49 min 14 s, and the fault stage 12.5 to 13 min, most of it cc_fifth.
      - doc/design.rst gives the CI budget from the measured two-core runs. This change adds no fault. The closing note of each issue gives the two-core CI time.
@@ -117,4 +117,4 @@ The review of the plan's Revision 1 gave four findings, R1 to R4, and a note on 
    * - 5
      - Held in part. The gate node of the whole M4 had its pole at 1.30 MHz against a loop-2 crossover of 306 kHz at tt, 27 C, 0.6 V, and at 1.40 MHz against 447 kHz at sf, -30 C, 0.65 V, in the servo form. It costs part of the margin at the fast corners. The study also found a third common-mode loop through the input wells, which the loop bench does not open (doc/design.rst, Bias revision).
      - The loop breaks stay at the gates of MN1 and MN2, which close each loop in both forms of the revision, and the servo form adds breaks at the gates of MP1 and MP2. benches/input_cm_loop.sp opens the third loop at the inputs, in the integrator's capacitors, and the row input_cm_margin_db asks for 6 dB of margin (doc/design.rst, Path through the inputs).
-     - Not built yet for the vbn2 pole, which comes with the bias revision. The third loop is measured, misses at four points on the extracted layout (-6.3 dB at sf, -30 C, 0.55 V) and stands in signoff/pending.
+     - Not built yet for the vbn2 pole, which comes with the bias revision. The third loop is measured, and with the common-mode feedforward it keeps at least 9.7 dB on the extracted layout, against -6.3 dB before.

@@ -326,4 +326,37 @@ test block-2.4 {a stack is split into pieces that differ by at most one finger} 
     list [lathe::block::pieces 140 37] [lathe::block::pieces 30 37] [lathe::block::pieces 7 3]
 } -result {{35 35 35 35} 30 {3 2 2}}
 
+proc stack_rows {roles} {
+    set config [shipped]
+    set width [dict get [lathe::block::plan $config] width]
+    lmap group [lathe::block::stack $config 0 $width $roles] {
+        lmap item [lindex $group 1] {dict get $item name}
+    }
+}
+
+test block-2.5 {the roles of a stack share a row where their pieces fit together} -body {
+    stack_rows {m3 m3f mq2}
+} -result {{M3a_piece1 M3Fa_piece1 MQ2a_piece1} {M3b_piece1 M3Fb_piece1 MQ2b_piece1}}
+
+test block-2.6 {pieces that do not fit one row take rows of their own, A B B A for each role} -body {
+    stack_rows {m4 m4f}
+} -result {M4a_piece1 M4Fa_piece1 M4b_piece1 M4Fb_piece1 M4b_piece2 M4Fb_piece2 M4a_piece2 M4Fa_piece2}
+
+test block-2.7 {the capacitors lie over the rows of a stack of two roles} -body {
+    set plan [lathe::block::plan [shipped]]
+    set rows {}
+    set caps {}
+    foreach item [dict get $plan items] {
+        set role [expr {[dict exists $item role] ? [dict get $item role] : ""}]
+        if {$role in {m4 m4f}} {
+            lappend rows [dict get $item y] [expr {[dict get $item y] + [lindex [dict get $item size] 1]}]
+        } elseif {$role eq "cc"} {
+            lappend caps [dict get $item y] [expr {[dict get $item y] + [lindex [dict get $item size] 1]}]
+        }
+    }
+    set bottom [tcl::mathfunc::min {*}$rows]
+    list [expr {[llength $rows] / 2}] [expr {[llength $caps] / 2}] [expr {abs([tcl::mathfunc::min {*}$caps] - $bottom) < 1e-6}] \
+        [expr {[tcl::mathfunc::max {*}$caps] <= [tcl::mathfunc::max {*}$rows]}]
+} -result {8 2 1 1}
+
 cleanupTests

@@ -172,6 +172,31 @@ test netlist-file-4 {every transistor has L of at least 0.35 um} -body {
     list [expr {$transistors > 0}] $short
 } -result {1 {}}
 
+# The words of one instance line
+proc line_of {text name} {
+    return [regexp -all -inline {\S+} [lindex [regexp -inline -line "^$name .*$" $text] 0]]
+}
+
+# The feedforward replica of each stage copies the stage's input device and
+# sums both halves into its diode, so that only the common mode reaches the
+# feedforward sinks
+test netlist-feedforward {each replica has its stage's gate, L and bodies, and both halves drain into its diode} -body {
+    set text [netlist]
+    set result {}
+    foreach {stage diode diodes} {1 q1 XMQ1_1 2 q2 {XMQ2a_1 XMQ2b_1}} {
+        foreach half {a b} {
+            set device [line_of $text XM${stage}${half}_1]
+            set replica [line_of $text XMF${stage}${half}_1]
+            lappend result [expr {[lindex $replica 1] eq $diode && [lindex $replica 2] eq [lindex $device 2]
+                && [lrange $replica 3 5] eq [lrange $device 3 5] && [lindex $replica 7] eq [lindex $device 7]}]
+        }
+        foreach name $diodes {
+            lappend result [lrange [line_of $text $name] 1 4]
+        }
+    }
+    set result
+} -result {1 1 {q1 q1 vss vss} 1 1 {q2 q2 vss vss} {q2 q2 vss vss}}
+
 test netlist-file-5 {no subcircuit of our own carries m=} -body {
     set config [lathe::config::load $shipped]
     set texts [lmap path [lathe::netlist::write $config $build] {lathe::read_file $path}]

@@ -42,20 +42,23 @@ namespace eval lathe::block {
     variable snake {rc 6 rm1 48 rm2 48}
 
     # Rows from the bottom. A group is drawn whole in one row, and each group
-    # of halves is placed A B B A. A stack puts each piece of a role in a row
-    # of its own, A B B A from the bottom, and the capacitors lie over the
-    # stack with its risers at the left.
+    # of halves is placed A B B A. A stack puts the pieces of its roles in rows,
+    # A B B A from the bottom, and the capacitors lie over the stack with its
+    # risers at the left.
     variable floorplan {
         {pair input_pair_1}
         {pair input_pair_2}
-        {stack m4}
+        {stack m4 m4f}
         {over cc cm1 cm2}
-        {stack m3}
+        {stack m3 m3f mq2}
         {resistors rc rm1 rm2}
+        {devices mf2}
+        {devices mq1}
         {devices mb mrn md1 mo1 mn1 md2 mo2 mn2}
         {halves m7 m5}
         {halves m8 m6}
         {devices mrp ms1 mr1 mp1 ms2 mr2 mp2}
+        {devices mf1}
     }
 }
 
@@ -180,19 +183,7 @@ proc lathe::block::groups {config open width} {
                 }
             }
             stack {
-                set role [lindex $rest 0]
-                lassign [halves $role] a b
-                set fingers [dict get $config sizing $role fingers]
-                set pitch [expr {[dict get $config sizing $role l] + $lathe::layout::pitch_extra}]
-                set limit [expr {int(($width - 1.6) / $pitch)}]
-                set sizes [pieces $fingers $limit]
-                set count [llength $sizes]
-                for {set index 0} {$index < 2 * $count} {incr index} {
-                    set name [expr {($index + 1) / 2 % 2 ? $b : $a}]
-                    set piece [expr {$index / 2 + 1}]
-                    set item [transistor $config $role ${name}_piece$piece [lindex $sizes [expr {$index / 2}]] [nodes $role $name $open]]
-                    lappend groups [list stack [list $item]]
-                }
+                set groups [concat $groups [stack $config $open $width $rest]]
             }
             resistors {
                 set items {}
@@ -215,6 +206,46 @@ proc lathe::block::groups {config open width} {
                 lappend groups [list over $items]
             }
         }
+    }
+    return $groups
+}
+
+# Rows of a stack. Each role is split into pieces of at most one row's width,
+# and the pieces of each half go A B B A from the bottom. Where the pieces of
+# all roles of one step fit one row together, they share it.
+proc lathe::block::stack {config open width roles} {
+    variable tap_gap
+    set pieces {}
+    set steps 0
+    foreach role $roles {
+        set pitch [expr {[dict get $config sizing $role l] + $lathe::layout::pitch_extra}]
+        set limit [expr {int(($width - 1.6) / $pitch)}]
+        dict set pieces $role [pieces [dict get $config sizing $role fingers] $limit]
+        set steps [expr {max($steps, [llength [dict get $pieces $role]])}]
+    }
+    set groups {}
+    for {set index 0} {$index < 2 * $steps} {incr index} {
+        set step [expr {$index / 2}]
+        set row {}
+        set used 0
+        foreach role $roles {
+            set sizes [dict get $pieces $role]
+            if {$step >= [llength $sizes]} {
+                continue
+            }
+            lassign [halves $role] a b
+            set name [expr {($index + 1) / 2 % 2 ? $b : $a}]
+            set item [transistor $config $role ${name}_piece[expr {$step + 1}] [lindex $sizes $step] [nodes $role $name $open]]
+            set span [lindex [dict get $item size] 0]
+            if {[llength $row] && $used + $tap_gap + $span > $width + 1e-6} {
+                lappend groups [list stack $row]
+                set row {}
+                set used 0
+            }
+            set used [expr {[llength $row] ? $used + $tap_gap + $span : $span}]
+            lappend row $item
+        }
+        lappend groups [list stack $row]
     }
     return $groups
 }
@@ -403,12 +434,12 @@ proc lathe::block::strips {item} {
 }
 
 # Whether a row is a piece of the stack that the capacitors cover
-proc lathe::block::covers {row role} {
-    if {$role eq "" || ![llength $row]} {
+proc lathe::block::covers {row roles} {
+    if {![llength $roles] || ![llength $row]} {
         return 0
     }
     set item [lindex $row 0]
-    return [expr {[dict get $item style] eq "stack" && [dict get $item role] eq $role}]
+    return [expr {[dict get $item style] eq "stack" && [dict get $item role] in $roles}]
 }
 
 # Place the rows from the bottom, give each terminal its riser and each net
@@ -435,9 +466,9 @@ proc lathe::block::plan {config {open 0}} {
 
     # The capacitors lie over the stack that comes before them
     set over {}
-    set covered ""
+    set covered {}
     set kept {}
-    set stacked ""
+    set stacked {}
     foreach group [groups $config $open $width] {
         lassign $group style items
         if {$style eq "over"} {
@@ -445,7 +476,11 @@ proc lathe::block::plan {config {open 0}} {
             set covered $stacked
             continue
         }
-        set stacked [expr {$style eq "stack" ? [dict get [lindex $items 0] role] : ""}]
+        if {$style eq "stack"} {
+            lappend stacked {*}[lmap item $items {dict get $item role}]
+        } else {
+            set stacked {}
+        }
         lappend kept $group
     }
     set rows [rows $kept $width]

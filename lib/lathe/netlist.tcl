@@ -17,10 +17,16 @@ namespace eval lathe::netlist {
     variable circuit {
         m1  pfet {M1a {n1a vbp1 vdd inp}   M1b {n1b vbp1 vdd inn}}
         m3  nfet {M3a {n1a ibias vss vss}  M3b {n1b ibias vss vss}}
+        mf1 pfet {MF1a {q1 vbp1 vdd inp}   MF1b {q1 vbp1 vdd inn}}
+        mq1 nfet {MQ1 {q1 q1 vss vss}}
+        m3f nfet {M3Fa {n1a q1 vss vss}    M3Fb {n1b q1 vss vss}}
         m7  pfet {M7a {x1a vbp1 vdd vcm}   M7b {x1b vbp1 vdd vcm}}
         m5  pfet {M5a {n1a vbp1 x1a n1b}   M5b {n1b vbp1 x1b n1a}}
         m2  pfet {M2a {outp vbp2 vdd n1a}  M2b {outn vbp2 vdd n1b}}
         m4  nfet {M4a {outp ibias vss vss} M4b {outn ibias vss vss}}
+        mf2 pfet {MF2a {q2 vbp2 vdd n1a}   MF2b {q2 vbp2 vdd n1b}}
+        mq2 nfet {MQ2a {q2 q2 vss vss}     MQ2b {q2 q2 vss vss}}
+        m4f nfet {M4Fa {outp q2 vss vss}   M4Fb {outn q2 vss vss}}
         m8  pfet {M8a {x2a vbp2 vdd vcm}   M8b {x2b vbp2 vdd vcm}}
         m6  pfet {M6a {outp vbp2 x2a outn} M6b {outn vbp2 x2b outp}}
         rc  res  {RCa {n1a cca vss}        RCb {n1b ccb vss}}
