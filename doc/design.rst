@@ -400,7 +400,7 @@ Each transistor carries its drain and source on two m2 tracks over its diffusion
 Magic's extraction reports the length of a res_xhigh_po snake as the drawn segments plus 1.2 um for the heads and 0.13 um for each bend, which was measured on snakes of 2, 8 and 16 segments. The tool draws each segment so that the extracted length is the sized one. Magic writes the resistor's marker layer only into the first GDS of a session that holds the resistor, so the magic step draws the block and its bench view in two Magic runs.
 
 Figures of the extracted layout
-------------------------------
+-------------------------------
 
 The figures of this block are those of `signoff run signoff/integrator_ota.toml -j 7` on this layout, which CI repeats. The figures before the common-mode feedforward come from the same run on the block of the previous issue, whose Cc was one 30 x 30 um unit. input_cm_margin_db came after that run, so its figure before the change comes from `signoff sim signoff/integrator_ota.toml input_cm_loop` on that run's extracted netlists. Both runs use the locked corners, whose slow sections take the resistors and capacitors high and whose fast sections take them low. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at tt. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV. The worst point is the one of this block.
 
