@@ -23,9 +23,10 @@ ecn dn sn vc 0 1
 * the drive fed through a large capacitor. The transients short the inductors
 * and open the capacitors, which leaves resistive feedback of gain -1. The kick
 * sources sit in the feedback paths, and the dividers halve them, so that
-* +-0.1 V on each gives a kick of +-100 mV of differential input. Their DC
-* values hold outp and outn at vcm + output_offset and vcm - output_offset
-* through the servo.
+* +-0.1 V on each gives a kick of +-100 mV of differential input, first of
+* one sign at 100 us and then of the other at 200 us. Their DC values hold
+* outp and outn at vcm + output_offset and vcm - output_offset through the
+* servo.
 cfa dp ip 1
 cfb dn in 1
 lsa ka kb 1e9
@@ -34,8 +35,10 @@ rfa kb in 1meg
 rfb kd ip 1meg
 ria ip vcm 1meg
 rib in vcm 1meg
-vka outp ka dc {output_offset} pulse(0 -0.1 100u 1u 1u 20u 1)
-vkb outn kc dc {-output_offset} pulse(0 0.1 100u 1u 1u 20u 1)
+vka outp ka dc {output_offset} pwl(0 0 100u 0 101u -0.1 121u -0.1 122u 0
++ 200u 0 201u 0.1 221u 0.1 222u 0)
+vkb outn kc dc {-output_offset} pwl(0 0 100u 0 101u 0.1 121u 0.1 122u 0
++ 200u 0 201u -0.1 221u -0.1 222u 0)
 
 * input currents are read through these
 vsa ip inp 0
@@ -114,12 +117,13 @@ noise v(outp, outn) vd lin 1 1k 1k
 let x = inoise_spectrum * 1e9
 set noise = "$&x"
 
-* start-up, then kicks of both signs through resistive feedback
+* start-up, then a kick of each sign through resistive feedback, in one run
+* with a maximum step
 alter @lsa[inductance] = 1e-6
 alter @lsb[inductance] = 1e-6
 alter @cfa[capacitance] = 1e-18
 alter @cfb[capacitance] = 1e-18
-tran 0.5u 200u
+tran 0.5u 300u 0 4u
 let d = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2 - v(vcm)
 meas tran m_start find d at=95u
@@ -128,17 +132,15 @@ meas tran m_cm_low min cm from=75u to=95u
 let x = max(abs(m_cm_high), abs(m_cm_low)) * 1e3
 set startup_cm_error = "$&x"
 meas tran m_plus find d at=200u
+meas tran m_minus find d at=300u
 set start = "$&m_start"
 set plus = "$&m_plus"
-alter @vka[pulse] = [ 0 0.1 100u 1u 1u 20u 1 ]
-alter @vkb[pulse] = [ 0 -0.1 100u 1u 1u 20u 1 ]
-tran 0.5u 200u
-let d = v(outp) - v(outn)
-meas tran m_minus find d at=200u
 set minus = "$&m_minus"
 
-* a stage latches when its own DC gain changes sign, when start-up rails the
-* outputs, or when the two kicks leave them on opposite sides
+* A stage latches when its own DC gain changes sign, when start-up rails the
+* outputs, or when the outputs do not return after each kick. A stage that
+* follows the kicks ends them on opposite sides, and one that stays where
+* the first kick put it ends away from its start-up value.
 set latched = 0
 if $stage1 > 0
   echo "latched: stage 1 has DC gain $stage1, of the wrong sign"
@@ -152,8 +154,8 @@ if abs($start) > 0.4 * $vdd_v
   echo "latched: start-up leaves the outputs $start V apart"
   set latched = 1
 end
-if $plus * $minus < 0 & abs($plus - $minus) > 0.1 * $vdd_v
-  echo "latched: the kicks leave the outputs $plus V and $minus V apart"
+if abs($plus - $start) > 0.05 * $vdd_v | abs($minus - $start) > 0.05 * $vdd_v
+  echo "latched: the kicks leave the outputs $plus V and $minus V apart, against $start V after start-up"
   set latched = 1
 end
 if $latched > 0

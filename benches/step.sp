@@ -24,11 +24,9 @@ xdut vdd vss inp inn outp outn vcm ibias integrator_ota
 .control
 set num_threads=1
 
-* a fixed step of 10 ns, 1200 steps from the operating point
-set step = 10n
-set steps = 1200
-let stop = $step * $steps
-tran $step $&stop 0 $step
+* 12 us from the operating point, with a maximum step of 50 ns, which keeps
+* about ten points on the 20 to 80 % rise
+tran 10n 12u 0 50n
 
 * Slew between 20 % and 80 % of the applied step on its rising edge, from the
 * level before the step. The levels do not use the settled output, so a

@@ -152,15 +152,17 @@ test ac-gain-two-pole {gain, unity-gain frequency and phase margin of a two-pole
         latched 0 0 startup_v 0 1e-3 kick_plus_v 0 1e-3 kick_minus_v 0 1e-3]
 } -result {}
 
+# These stand-ins are still running towards the rails after start-up, so
+# the kicks do not leave them where start-up did either
 test ac-latched-stage1 {stage 1 of the wrong sign latches and prints no gain} -body {
     set figures [run $ac stage1_inverted]
     list [misses $figures {latched 1 0 gain_db 0 0}] [latch_messages [run_log $ac stage1_inverted]]
-} -result {{} {{stage 1} start-up {no stable}}}
+} -result {{} {{stage 1} start-up {the kicks} {no stable}}}
 
 test ac-latched-stage2 {stage 2 of the wrong sign latches and prints no gain} -body {
     set figures [run $ac stage2_inverted]
     list [misses $figures {latched 1 0 gain_db 0 0}] [latch_messages [run_log $ac stage2_inverted]]
-} -result {{} {{stage 2} start-up {no stable}}}
+} -result {{} {{stage 2} start-up {the kicks} {no stable}}}
 
 # Both stages of the wrong sign keep the overall sign, so the servo and the
 # transients see a stable amplifier and only the stage probes catch it.
@@ -177,6 +179,23 @@ test ac-latched-bistable {a stand-in that rails after a kick is caught by the ki
             stage2_gain [dict get $hand stage2_gain] [expr {0.001 * abs([dict get $hand stage2_gain])}]]] \
         [latch_messages [run_log $ac bistable]]
 } -result {{} {{the kicks} {no stable}}}
+
+# One transient takes both kicks, so a stand-in that follows each kick ends
+# them on opposite sides of its start-up value
+test ac-latched-flipping {a stand-in that flips with each kick is caught by the kicks} -body {
+    set figures [run $ac bistable_flipping]
+    list [misses $figures {latched 1 0 gain_db 0 0}] \
+        [expr {[dict get $figures kick_plus_v] * [dict get $figures kick_minus_v] < 0}] \
+        [latch_messages [run_log $ac bistable_flipping]]
+} -result {{} 1 {{the kicks} {no stable}}}
+
+test ac-kick-returning {a stand-in that the kicks move and that returns does not latch} -body {
+    set hand [two_pole [parameters [case kick_returning]]]
+    set figures [run $ac kick_returning]
+    list [misses $figures [list latched 0 0 gain_db [dict get $hand gain_db] 0.02 \
+            startup_v 0 1e-3 kick_plus_v 0 1e-3 kick_minus_v 0 1e-3]] \
+        [latch_messages [run_log $ac kick_returning]]
+} -result {{} {}}
 
 # The servo drives the difference of the inputs to offset - D/2, where D is
 # outp - outn, so D = A (offset - D/2) and each output sits at

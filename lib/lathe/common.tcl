@@ -3,6 +3,11 @@
 namespace eval lathe {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable kits {sky130A}
+
+    # Start-up file of every run, with the compatibility mode that signoff
+    # runs the kit in. Without it ngspice took 9.6 s to set up 800 fingers
+    # against 2.2 s for 400.
+    variable spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 }
 
 proc lathe::fail {code message} {
@@ -49,7 +54,9 @@ proc lathe::read_file {path} {
 # Run one ngspice deck in its own folder and return what it printed.
 # A non-zero exit, an error line or a missing log fails.
 proc lathe::ngspice {folder deck} {
+    variable spiceinit
     file mkdir $folder
+    lathe::write_file [file join $folder .spiceinit] $spiceinit
     set path [file join $folder [file tail $deck]]
     if {[file normalize $deck] ne [file normalize $path]} {
         file copy -force $deck $path

@@ -36,11 +36,8 @@ proc lathe::simulate::assemble {deck cells section temp vdd cload} {
 
 # Run a bench on cells at one point and return what it prints as a dict.
 # A failed run, a printed name that is missing from the log, or a value
-# that is not a finite number fails. The folder's .spiceinit sets one thread
-# and the compatibility mode that signoff runs the kit in.
+# that is not a finite number fails.
 proc lathe::simulate::bench {deck cells section temp vdd cload folder} {
-    file mkdir $folder
-    lathe::write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
     set path [file join $folder run.sp]
     lathe::write_file $path [assemble $deck $cells $section $temp $vdd $cload]
     set log [lathe::ngspice $folder $path]
