@@ -117,13 +117,14 @@ noise v(outp, outn) vd lin 1 1k 1k
 let x = inoise_spectrum * 1e9
 set noise = "$&x"
 
-* start-up, then a kick of each sign through resistive feedback, in one run
-* with a maximum step
+* Start-up, then a kick of each sign through resistive feedback, in one run.
+* Keep the maximum step at 1 us. With 4 us the supply ramp of one mismatch
+* sample at sf, -30 C, 0.55 V ended in a false latch beyond the rails.
 alter @lsa[inductance] = 1e-6
 alter @lsb[inductance] = 1e-6
 alter @cfa[capacitance] = 1e-18
 alter @cfb[capacitance] = 1e-18
-tran 0.5u 300u 0 4u
+tran 0.5u 300u 0 1u
 let d = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2 - v(vcm)
 meas tran m_start find d at=95u

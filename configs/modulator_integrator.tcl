@@ -19,8 +19,8 @@ l_min_um 0.35
 # Starting sizing: fingers of 2 um on each device of one half, see doc/design.rst
 sizing {
     m1  {fingers 26 l 2}
-    m3  {fingers 7 l 4}
-    m3f {fingers 23 l 4}
+    m3  {fingers 8 l 4}
+    m3f {fingers 22 l 4}
     mf1 {fingers 4 l 2}
     mq1 {fingers 8 l 4}
     m7  {fingers 6 l 2}
@@ -32,25 +32,23 @@ sizing {
     mq2 {fingers 7 l 4}
     m8  {fingers 28 l 1}
     m6  {fingers 28 l 1}
-    rc  {w 0.35 l 25}
+    rc  {w 0.35 l 35}
     cc  {w 30 l 28 units 1}
     mb  {fingers 20 l 4}
     mrp {fingers 4 l 4}
     mrn {fingers 2 l 4}
-    ms1 {fingers 2 l 4}
-    mr1 {fingers 2 l 4}
-    md1 {fingers 4 l 2}
-    mo1 {fingers 4 l 2}
+    mr  {fingers 8 l 4}
+    md  {fingers 4 l 8}
+    ms1 {fingers 4 l 4}
+    mo1 {fingers 4 l 8}
     mn1 {fingers 32 l 1}
     mp1 {fingers 8 l 0.5}
     cm1 {w 30 l 30 units 1}
-    rm1 {w 0.35 l 200}
-    ms2 {fingers 2 l 4}
-    mr2 {fingers 2 l 4}
-    md2 {fingers 4 l 2}
-    mo2 {fingers 4 l 2}
+    rm1 {w 0.35 l 120}
+    ms2 {fingers 4 l 4}
+    mo2 {fingers 4 l 8}
     mn2 {fingers 32 l 1}
     mp2 {fingers 8 l 0.5}
     cm2 {w 30 l 30 units 1}
-    rm2 {w 0.35 l 200}
+    rm2 {w 0.35 l 120}
 }

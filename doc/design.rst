@@ -1,7 +1,7 @@
 Integrator OTA: design of the first cut
 =======================================
 
-The integrator OTA is the two-stage, pseudo-differential, bulk-driven amplifier of "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), moved to nfet_01v8_lvt and pfet_01v8_lvt of sky130A. It runs from 0.55 to 0.65 V between -30 and 70 C and drives 5 pF on each output. The configuration is configs/modulator_integrator.tcl, and its cell is integrator_ota. This document gives the circuit, the starting sizing with its hand calculation, the study of the bias revision, the layout, the figures of the schematic and of the extracted layout, the output swing, the CI budget, the input wells and the integrator's leak.
+The integrator OTA is the two-stage, pseudo-differential, bulk-driven amplifier of "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), moved to nfet_01v8_lvt and pfet_01v8_lvt of sky130A. It runs from 0.55 to 0.65 V between -30 and 70 C and drives 5 pF on each output. The configuration is configs/modulator_integrator.tcl, and its cell is integrator_ota. This document gives the circuit, the starting sizing with its hand calculation, the mismatch design, the study of the bias revision, the layout, the figures of the extracted layout, the output swing, the cost of the benches and the CI budget, the input wells and the integrator's leak.
 
 Circuit
 -------
@@ -14,15 +14,15 @@ The nfet loads, M3 and M4, and every nfet sink mirror ibias through the diode MB
 
 Each stage has its own common-mode loop, which drives that stage's pfet gate node, vbp1 or vbp2, over the whole supply.
 
-- The first stage of the loop compares the current of two sense pfets, whose bodies are the stage's outputs, with that of two reference pfets, whose bodies are on vcm. The reference current sets the nfet diode MD, and its mirror MO pulls the sense node err down.
+- The first stage of the loop compares the current of two sense pfets MS, whose bodies are the stage's outputs, with a reference current. One reference pfet MR, with its body on vcm, sets that current in the nfet diode MD for both loops, and each loop's mirror MO pulls its sense node err down.
 - err drives the gate of the nfet MN, which pulls the pfet gate node down against the diode-connected pfet MP.
 - RM in series with CM takes err to vss. CM sits on the vss side, so that the parasitic capacitance of its bottom plate, which lies over the M4 rows in the layout, is shorted to vss and adds no pole with RM.
 
-err is the loop's only high-impedance node, so the loop integrates there and holds the outputs at vcm with 24 to 53 dB of DC loop gain. MP keeps the pfet gate node at a low impedance. RM and CM put a zero near 60 kHz, below the crossover of 47 to 430 kHz, so the loop falls at close to one pole where it crosses. MP is short (L = 0.5 um) so that its gate adds little to the large gate capacitance of the main pfets. MN is wide because at -30 C it needs the most gate voltage, and err must stay about 70 mV below vdd there to keep the sense pfets out of triode. The pfets of the loops take their gate, vbc, from the diode-connected replica MRP, which carries a mirror of ibias through MRN. So their current density follows the main devices at every corner.
+err is the loop's only high-impedance node, so the loop integrates there and holds the outputs at vcm. MP keeps the pfet gate node at a low impedance. RM and CM put a zero near 100 kHz, below the loop's crossover at most corners, so the loop falls at close to one pole where it crosses. MP is short (L = 0.5 um) so that its gate adds little to the large gate capacitance of the main pfets. MN is wide because at -30 C it needs the most gate voltage, and err must stay about 70 mV below vdd there to keep the sense pfets out of triode. The pfets of the loops take their gate, vbc, from the diode-connected replica MRP, which carries a mirror of ibias through MRN. So their current density follows the main devices at every corner.
 
 The loop has two gain stages because the pfet gate node must come within a few millivolts of either rail at the ends of the pfet gate window. With one stage, the output device fell into triode there and left up to 200 mV of common-mode error.
 
-Each stage also feeds its input common mode forward to its loads, so that the stage's output common mode does not follow it. In stage 1, MF1a and MF1b copy M1a and M1b at a smaller width, with the same gate and L and with their bodies on inp and inn. Both drain into the nfet diode MQ1 on node q1, where the differential signal cancels and the common-mode current remains. M3Fa and M3Fb mirror it from q1 and carry most of each load's current, and M3a and M3b keep the rest on ibias. A rise of the input common mode weakens M1 and its copy together, so the loads give way by nearly as much as M1 does. Stage 2 repeats this with MF2 on the bodies n1a and n1b, the diode pair MQ2a and MQ2b on q2, and M4F beside M4. The feedforward breaks the positive-feedback path that the integrator's capacitors close through the inputs (see Path through the inputs). The copies share their gate with the stage, so the common-mode loops lose the same share of their authority, and the stage currents rest on the difference between the loads on ibias and the mirrored share. One finger less in MQ2 raises the stage-2 current by about 7 % at tt, 27 C, 0.6 V.
+Each stage also feeds its input common mode forward to its loads, so that the stage's output common mode does not follow it. In stage 1, MF1a and MF1b copy M1a and M1b at a smaller width, with the same gate and L and with their bodies on inp and inn. Both drain into the nfet diode MQ1 on node q1, where the differential signal cancels and the common-mode current remains. M3Fa and M3Fb mirror it from q1 and carry most of each load's current (22 of 30 fingers), and M3a and M3b keep the rest on ibias. A rise of the input common mode weakens M1 and its copy together, so the loads give way by nearly as much as M1 does. Stage 2 repeats this with MF2 on the bodies n1a and n1b, the diode pair MQ2a and MQ2b on q2, and M4F beside M4. The feedforward breaks the positive-feedback path that the integrator's capacitors close through the inputs (see Path through the inputs). The copies share their gate with the stage, so the common-mode loops lose the same share of their authority, and the stage currents rest on the difference between the loads on ibias and the mirrored share. One finger less in MQ2 raises the stage-2 current by about 7 % at tt, 27 C, 0.6 V.
 
 Ports
 -----
@@ -55,7 +55,7 @@ Ports
 Starting sizing
 ---------------
 
-The sizes are a starting sizing, chosen from the window study with the calculation below. The table-driven solver replaces it in a later issue. Every transistor is drawn in fingers of W = 2 um with the junction geometry of Magic's generator, one instance for each finger.
+The sizes are a starting sizing, chosen from the window study with the calculation below and revised for mismatch (see Mismatch). The sizing step (lathe-body:size) is not built yet. Every transistor is drawn in fingers of W = 2 um with the junction geometry of Magic's generator, one instance for each finger.
 
 .. list-table::
    :header-rows: 1
@@ -67,34 +67,34 @@ The sizes are a starting sizing, chosen from the window study with the calculati
      - Current at tt, 27 C, 0.6 V
    * - input, stage 1
      - M1a, M1b
-     - 26 each
+     - 30 each
      - 2
-     - 0.66 uA each
+     - 0.67 uA each
    * - self-cascode, stage 1
      - M5, M7
      - 6 each
      - 2
-     - 74 nA each branch
+     - 64 nA each branch
    * - load on ibias, stage 1
      - M3a, M3b
-     - 7 each
+     - 8 each
      - 4
-     - 0.17 uA each
+     - 0.20 uA each
    * - feedforward load, stage 1
      - M3Fa, M3Fb
-     - 23 each
+     - 22 each
      - 4
-     - 0.55 uA each
+     - 0.54 uA each
    * - feedforward copy of M1
      - MF1a, MF1b
      - 4 each
      - 2
-     - 98 nA each
+     - 87 nA each
    * - feedforward diode, stage 1
      - MQ1
-     - 8
+     - 7
      - 4
-     - 0.20 uA
+     - 0.17 uA
    * - input, stage 2
      - M2a, M2b
      - 56 each
@@ -104,7 +104,7 @@ The sizes are a starting sizing, chosen from the window study with the calculati
      - M6, M8
      - 28 each
      - 1
-     - 0.67 uA each branch
+     - 0.68 uA each branch
    * - load on ibias, stage 2
      - M4a, M4b
      - 70 each
@@ -137,11 +137,11 @@ The sizes are a starting sizing, chosen from the window study with the calculati
      - 1.7 pF
    * - Rc
      - res_xhigh_po
-     - w = 0.35 um, l = 25 um each
+     - w = 0.35 um, l = 35 um each
      -
-     - 184 kOhm
+     - 258 kOhm
 
-The devices of each common-mode loop are the same in both stages.
+Both common-mode loops share the reference branch MR and MD, and their other devices are the same in both stages.
 
 .. list-table::
    :header-rows: 1
@@ -149,12 +149,15 @@ The devices of each common-mode loop are the same in both stages.
    * - Role
      - Device
      - Size
-   * - sense and reference pfets
-     - MS, MR
-     - 2 fingers each half, L = 4 um
-   * - reference diode and its mirror
+   * - sense pfets
+     - MS
+     - 4 fingers each half, L = 4 um, 48 nA each half
+   * - reference pfet, shared
+     - MR
+     - 8 fingers, L = 4 um, 97 nA
+   * - reference diode, shared, and each loop's mirror
      - MD, MO
-     - 4 fingers, L = 2 um
+     - 4 fingers each, L = 8 um
    * - gate-node driver
      - MN
      - 32 fingers, L = 1 um
@@ -163,7 +166,7 @@ The devices of each common-mode loop are the same in both stages.
      - 8 fingers, L = 0.5 um, diode-connected
    * - compensation
      - CM, RM
-     - one 30 x 30 um MIM unit (1.8 pF), and res_xhigh_po of w = 0.35 um, l = 200 um (1.47 MOhm)
+     - one 30 x 30 um MIM unit (1.8 pF), and res_xhigh_po of w = 0.35 um, l = 120 um (0.88 MOhm)
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -246,13 +249,138 @@ The common-mode feedforward (see Circuit) takes the path apart in each stage, so
      - 231.9
      - 59.6
      - MQ2 of 23 fingers, which took the plan to 20,163 um2
-   * - both, f = 0.77 in stage 1 and 0.5 in stage 2, copies of 4 fingers (this block)
+   * - both, f = 0.77 in stage 1 and 0.5 in stage 2, copies of 4 fingers (the block before the mismatch revision)
      - 9.83
      - 232.6
      - 62.5
      - MQ2 of 14 fingers fits beside M3. With Cc cut to 30 x 28 um, 9.69 dB, 224 kHz and 53.7 degrees on the extracted layout
 
 The share in stage 1 sets most of the margin, and a larger copy helps stage 2 because q2 carries the gate capacitance of all of M4F, whose pole falls as the copy's current does. With f near 0.85 in one stage the stage current rests on a small difference between two large currents and drifts over the corners, which costs phase margin in stage 2 and unity-gain frequency in stage 1. The block takes a moderate share in each stage. Stage 1's copy puts four more fingers on each input, and the input current rises from 0.525 to about 0.76 nA at ss, 70 C, 0.65 V on the schematic. The copy's own wells account for about 0.06 nA of that. The rest comes with a higher stage-1 current at that corner, which was not traced further. Both input rows were out of reach before and stay so.
+
+The mismatch revision (see Mismatch) lowered the stage-1 share to 0.73 and doubled the sense current of both loops. The path keeps 10.5 dB on the extracted layout, against 9.7 dB before.
+
+Mismatch
+--------
+
+Rows
+~~~~
+
+The locked mismatch rows hold the gain and the latch in 40 samples at tt. The project adds the unity-gain frequency, the common-mode error and the phase margin, because the feedforward and the common-mode loops rest on the matching of small devices (design review, Revision 2, F2, F3 and F5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Samples and points
+   * - mc_ugf_khz
+     - ac.ugf_khz
+     - at least 200 kHz
+     - 40 at tt, -30 and 70 C, 0.55 and 0.65 V, the runs of the locked mismatch rows
+   * - mc_cm_error_mv
+     - ac.cm_error_mv
+     - at most 30 mV
+     - the same
+   * - mc_ugf_khz_cold_slow
+     - ac.ugf_khz
+     - at least 200 kHz
+     - 40 at ss and at sf, -30 C, 0.55 V
+   * - mc_cm_error_mv_cold_slow
+     - ac.cm_error_mv
+     - at most 30 mV
+     - the same
+   * - mc_phase_margin_deg_hot_fast
+     - ac.pm_deg
+     - at least 50 degrees
+     - 40 at fs, 70 C, 0.65 V
+
+signoff runs every sample with its seed (1 to 40) and the switch MC_MM_SWITCH=1. The decks of the samples at ss, sf and fs were read in the run's folder. Each includes parameters_fet of its own section and the passives of that section (res_high__cap_high at ss and sf, res_low__cap_low at fs), so the samples do run at those sections.
+
+On the block before this revision (0a93640, extracted, with the benches of this revision), the rows read as follows. The unity-gain frequency fell to 202.6 kHz at tt, 70 C, 0.55 V and to 187.1 kHz at ss, -30 C, 0.55 V (1 of 80 samples under the limit). The common-mode error reached 39.0 mV at tt (9 of 160 over) and 42.1 mV at ss, -30 C, 0.55 V (9 of 80 over). The phase margin fell to 45.1 degrees at fs, 70 C, 0.65 V (3 of 40 under).
+
+Causes
+~~~~~~
+
+The kit's mismatch is a threshold shift of A / sqrt(W L) on each finger, with A = 10.89 mV um for pfet_01v8_lvt and 5.456 mV um for nfet_01v8_lvt, and nothing else. A gate source in series with each device gives the sensitivity of the operating point to its threshold, and the sensitivities times each device's sigma, added in quadrature, give the sigma of each figure. This was run on copies of the schematic at four points. At ss, -30 C, 0.55 V the largest parts of the stage-1 common-mode error were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before (mV)
+     - This block (mV)
+   * - MD1 and MO1, reference diode and mirror (MD and MO1 now)
+     - 6.0 and 6.2
+     - 2.3 and 2.6
+   * - MS1a and MS1b, sense
+     - 3.7 each
+     - 2.7 each
+   * - MR1a and MR1b, reference (MR now)
+     - 3.7 each
+     - 3.3
+   * - MF1a and MF1b, copies of M1
+     - 0.7 each
+     - 0.6 each
+   * - all devices
+     - 11.5
+     - 6.3
+
+The loops' own offset set the common-mode error at every point, 11.0 to 11.6 mV of sigma at all four, and the copies added less than 1.4 mV. The nfet mirror of each loop mattered as much as its sense pfets, because its threshold enters as gm/I of the mirror divided by gmb/I of the sense. The copies set the stage-1 current instead. MF1a, MF1b and MQ1 gave 0.047, 0.047 and 0.034 uA of its 0.088 uA sigma at ss, -30 C, 0.55 V (9.2 % of 0.96 uA), which the unity-gain frequency follows.
+
+The systematic offset of the loops was -14 mV at ss, -30 C, 0.55 V. There MS works 82 mV from triode and its drain, err, sits 60 mV above the drain of the reference, so the sense and the mirror run at different drain voltages.
+
+Design
+~~~~~~
+
+- Both loops now share one reference branch. MR (8 fingers at L = 4 um) and MD set the reference current once, and MO1 and MO2 mirror it. That frees the area of one reference branch.
+- MS has 4 fingers a half at L = 4 um, twice the area and twice the current. MD, MO1 and MO2 have 4 fingers at L = 8 um, four times the area. The longer and denser MD puts the reference node nearer err, and the systematic offset at ss, -30 C, 0.55 V falls from -14 to -6 mV.
+- The stronger sense gives the path through the inputs more margin (10.5 dB against 9.7) but the loops less, so RM is cut from 1.47 to 0.88 MOhm (l = 120 um). With RM unchanged, cm_loop_pm_deg fell to 43.9 degrees at ss, -30 C, 0.65 V.
+- The stage-1 share falls from 0.77 to 0.73 (M3 8 and M3F 22 fingers), which makes the stage-1 current less sensitive to its copy. A share of 0.70 left the path through the inputs 4.1 dB at sf, -30 C, 0.55 V with the sense of the same area at L = 8 um.
+- Rc grows from 184 to 258 kOhm (l = 35 um). The zero 1/(Cc (Rc - 1/gmb2)) moves down towards the crossover and adds phase there. On the schematic the phase margin at fs, 70 C, 0.65 V rose from 60.2 to 66.6 degrees, and the least unity-gain frequency of fs and ss at -30 and 70 C and 0.55 and 0.65 V rose from 244 to 273 kHz.
+
+The sense pfets were also tried at L = 8 um with the current of the first cut. They matched better for their area, but the path through the inputs kept only 3.1 to 6.9 dB at sf, -30 C, 0.55 V, because the margin of that path follows the loops' current. An ideal 1 or 3 pF on vbc did not change it. Copies of twice the size (MF1 8 and MQ1 16 fingers) narrowed the spread of the unity-gain frequency but took the plan to 20,389 um2. The candidates and their figures are in doc/reports/mismatch_study.rst.
+
+With the new sizes the sensitivity study gives 6.3 mV of sigma for the stage-1 common-mode error and 0.076 uA (7.6 %) for the stage-1 current at ss, -30 C, 0.55 V.
+
+In the layout, MR, MS and the loops' MP share the top row, and MF1 now sits beside M7 and M5 in place of a row of its own, which keeps the block at 19,322 um2. MF1 is not beside M1, because the row of input_pair_1 has no room for the two copies and their wells. MQ1 and MQ2 sit next to the M3F and M4F rows that mirror them.
+
+Stage-1 current against the kit's coefficients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/stage1_sigma.tcl holds the sensitivity sum against 40 samples on the schematic at tt, -30 C, 0.55 V, with signoff's seeds 1 to 40. It reads the stage-1 current through a source in series with the sources of M1a and M1b. On this block the current is 1.066 uA without mismatch. The coefficients give a sigma of 0.090 uA (8.5 %) and the samples 0.077 uA (7.1 %) about a mean of 1.095 uA, a ratio of 0.86. Forty samples know their own sigma to about 11 %, so the two agree, and a factor of 2 in either would show. The script runs in about 2.5 minutes on one core and is not part of CI.
+
+Own draw
+~~~~~~~~
+
+A draw of 40 samples with seed 2026, which CI does not use, ran on the extracted block (`signoff sim signoff/integrator_ota.toml ac --samples 40 --seed 2026` at each point). It is a score and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ugf_khz, least
+     - cm_error_mv, worst
+     - pm_deg, least
+   * - ss, -30 C, 0.55 V
+     - 232.5
+     - 22.9
+     - 72.5
+   * - sf, -30 C, 0.55 V
+     - 274.5
+     - 28.7
+     - 72.6
+   * - fs, 70 C, 0.65 V
+     - 256.8
+     - 21.8
+     - 53.4
+
+Every sample met the limits of the project rows. The block before this revision gave, with another seed, 196.1 kHz and 40.3 mV at ss and 48.0 degrees at fs (design review, Revision 2, F2 to F5).
+
+Passive corners
+~~~~~~~~~~~~~~~
+
+Outside CI, the ac bench ran on the extracted block at two crossings of the passive and transistor corners, from a configuration of its own with those corners. At fs with the passives high, -30 C, 0.55 V the unity-gain frequency is 247.4 kHz, against 211.4 kHz before this revision. At ss with the passives low, 70 C, 0.65 V the phase margin is 57.9 degrees, against 53.9. Both meet their limits with more room than before.
 
 Bias revision
 -------------

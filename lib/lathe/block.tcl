@@ -54,11 +54,12 @@ namespace eval lathe::block {
         {resistors rc rm1 rm2}
         {devices mf2}
         {devices mq1}
-        {devices mb mrn md1 mo1 mn1 md2 mo2 mn2}
+        {devices mb mrn md mo1 mo2}
+        {devices mn1 mn2}
         {halves m7 m5}
-        {halves m8 m6}
-        {devices mrp ms1 mr1 mp1 ms2 mr2 mp2}
         {devices mf1}
+        {halves m8 m6}
+        {devices mrp mr ms1 mp1 ms2 mp2}
     }
 }
 

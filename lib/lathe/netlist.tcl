@@ -34,18 +34,16 @@ namespace eval lathe::netlist {
         mb  nfet {MB {ibias ibias vss vss}}
         mrp pfet {MRP {vbc vbc vdd vcm}}
         mrn nfet {MRN {vbc ibias vss vss}}
+        mr  pfet {MR {ref vbc vdd vcm}}
+        md  nfet {MD {ref ref vss vss}}
         ms1 pfet {MS1a {err1 vbc vdd n1a}  MS1b {err1 vbc vdd n1b}}
-        mr1 pfet {MR1a {ref1 vbc vdd vcm}  MR1b {ref1 vbc vdd vcm}}
-        md1 nfet {MD1 {ref1 ref1 vss vss}}
-        mo1 nfet {MO1 {err1 ref1 vss vss}}
+        mo1 nfet {MO1 {err1 ref vss vss}}
         mn1 nfet {MN1 {vbp1 err1 vss vss}}
         mp1 pfet {MP1 {vbp1 vbp1 vdd vcm}}
         cm1 cap  {CM1 {zm1 vss}}
         rm1 res  {RM1 {err1 zm1 vss}}
         ms2 pfet {MS2a {err2 vbc vdd outp} MS2b {err2 vbc vdd outn}}
-        mr2 pfet {MR2a {ref2 vbc vdd vcm}  MR2b {ref2 vbc vdd vcm}}
-        md2 nfet {MD2 {ref2 ref2 vss vss}}
-        mo2 nfet {MO2 {err2 ref2 vss vss}}
+        mo2 nfet {MO2 {err2 ref vss vss}}
         mn2 nfet {MN2 {vbp2 err2 vss vss}}
         mp2 pfet {MP2 {vbp2 vbp2 vdd vcm}}
         cm2 cap  {CM2 {zm2 vss}}
