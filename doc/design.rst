@@ -190,7 +190,7 @@ Common-mode loops
 
 benches/cm_loop.sp measures each loop on the bench view integrator_ota_cm_open, which the netlist step writes with the gates of MN1 and MN2 brought out beside err1 and err2. A voltage injection in series with the gate and a current injection into it give Middlebrook's two ratios, and their combination is the loop gain with the loading of the gate kept. The other loop stays closed. tests/benches.test holds the bench against two known two-pole loops whose gate loads the error node as much as its own capacitance does.
 
-Three designs of the loop were tried. The figures of the first two come from a study deck that opened the loop with a large inductor at the gate of MN at tt, 27 C and 0.6 V. That deck was not kept.
+Four designs of the loop were tried. The figures of the first two come from a study deck that opened the loop with a large inductor at the gate of MN at tt, 27 C and 0.6 V. That deck was not kept.
 
 .. list-table::
    :header-rows: 1
@@ -204,11 +204,14 @@ Three designs of the loop were tried. The figures of the first two come from a s
    * - 2
      - MP diode-connected, 16 fingers. CM of 0.13 pF with RM of 147 kOhm from err to vss
      - Crossings at 494 and 540 kHz with about -20 and 0 degrees of margin. Still oscillating.
-   * - 3, this sizing
+   * - 3
      - MP of 8 fingers at L = 0.5 um, MN of 32 fingers at L = 1 um, CM of 1.8 pF and RM of 1.47 MOhm
-     - At least 53 degrees in both loops at all 45 points of the sign-off. The transients settle at 44 of them.
+     - At least 53 degrees in both loops at all 45 points of the sign-off. The transients settled at 44 of them before the feedforward, and at all 45 with it (72.6 degrees at worst).
+   * - 4, this sizing
+     - as 3, with MR and MD shared by both loops, MS of twice the area and current, MD and MO of 4 fingers at L = 8 um, and RM of 0.88 MOhm (see Mismatch)
+     - At least 54.0 degrees at all 45 points on the extracted layout, least at ss, -30 C, 0.65 V.
 
-At sf, -30 C and 0.55 V the third design runs out of room. The pfets sit at the ceiling of the pfet gate window, so both pfet gate nodes come within 20 mV of vss and MN works in triode. The loops keep their margin but fall to 24 and 30 dB of DC gain and 47 and 55 kHz of crossover, while the unity-gain frequency of the differential gain is above 200 kHz. In the transient benches the feedback network feeds the common mode back with the same sign (second review, case 1). Before the common-mode feedforward the slow loops could not hold it there, and the output common mode oscillated. Moving the density down by more fingers in M1 (32 and 36 in place of 26) raised vbp1 by only 15 mV and did not stop the oscillation, because the gate moves by n Vt ln of the width ratio. The feedforward now holds that path down without the loops' gain, and cm_error_mv and integrator_cm_error_mv are met at every point.
+At sf, -30 C and 0.55 V the third and fourth designs run out of room. The pfets sit at the ceiling of the pfet gate window, so both pfet gate nodes come within 20 mV of vss and MN works in triode. In the third design the loops kept their margin but fell to 24 and 30 dB of DC gain and 47 and 55 kHz of crossover, while the unity-gain frequency of the differential gain is above 200 kHz. In the transient benches the feedback network feeds the common mode back with the same sign (second review, case 1). Before the common-mode feedforward the slow loops could not hold it there, and the output common mode oscillated. Moving the density down by more fingers in M1 (32 and 36 in place of 26) raised vbp1 by only 15 mV and did not stop the oscillation, because the gate moves by n Vt ln of the width ratio. The feedforward now holds that path down without the loops' gain, and cm_error_mv and integrator_cm_error_mv are met at every point.
 
 Path through the inputs
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -509,17 +512,20 @@ The block is built in rows from the bottom, all as wide as the wider input pair.
      - Rc, RM1 and RM2, then MF2a, MF2b and MQ1
      - res_xhigh_po drawn as snakes of 6 and 48 segments. Each MF2 half has its own n-well on n1a or n1b
    * - 14
-     - MB and MRN, and MD1, MO1 and MN1 of the stage-1 loop
+     - MB, MRN and the loops' shared reference diode MD
      - each nfet in its own p-tap ring
    * - 15
-     - MD2, MO2 and MN2, then M7 and M5
-     - M7 and M5 each in four halves, A B B A, every half in its own n-well
+     - MO1, MO2, MN1 and MN2
+     - the same
    * - 16
+     - M7 and M5, then MF1a and MF1b
+     - M7 and M5 each in four halves, A B B A, every half in its own n-well. MF1's wells sit on the inputs outside the pairs' guard rings
+   * - 17
      - M8 and M6
      - the same as M7 and M5
-   * - 17
-     - MRP, MS, MR and MP of both loops, then MF1a and MF1b
-     - each pfet in its own n-well. MF1's wells sit on the inputs outside the pairs' guard rings
+   * - 18
+     - MRP, MR, MS1a, MS1b, MP1, MS2a, MS2b and MP2
+     - each pfet in its own n-well
 
 A stack takes several roles. Each role is cut into pieces of at most one row's width, and the pieces of one step share a row where they fit together, as M3, M3F and MQ2 do. Otherwise each piece has its own row, as for M4 and M4F.
 
@@ -530,181 +536,211 @@ Magic's extraction reports the length of a res_xhigh_po snake as the drawn segme
 Figures of the extracted layout
 -------------------------------
 
-The figures of this block are those of `signoff run signoff/integrator_ota.toml -j 7` on this layout, which CI repeats. The figures before the common-mode feedforward come from the same run on the block of the previous issue, whose Cc was one 30 x 30 um unit. input_cm_margin_db came after that run, so its figure before the change comes from `signoff sim signoff/integrator_ota.toml input_cm_loop` on that run's extracted netlists. Both runs use the locked corners, whose slow sections take the resistors and capacitors high and whose fast sections take them low. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at tt. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV. The worst point is the one of this block.
+The figures of this block are those of `signoff run -j 8 signoff/integrator_ota.toml` on this layout (commit 3d43ef9), which CI repeats. The figures before this revision are those of the same command on the block of 0a93640, as the previous revision of this document gave them. The project's mismatch rows came with this revision, so their figures before it come from `signoff sim signoff/integrator_ota.toml ac` on the extracted block of 0a93640 with this revision's benches. Both runs use the locked corners, whose slow sections take the resistors and capacitors high and whose fast sections take them low. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at the points of the table in Mismatch. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV. The worst point is the one of this block. mc_cm_error_mv_cold_slow is met by 0.2 mV. In that sample, at sf, -30 C, 0.55 V, the stage-1 common mode sits 29.8 mV below vcm with a unity-gain frequency of 407 kHz, so the stage-1 current runs high, as it does where the copy is strong (doc/reports/mismatch_study.rst).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Before the feedforward
+     - Before this revision
      - This block
      - Worst at
      - Status
    * - gain_db
      - at least 50 dB
-     - 50.8 to 61.1
      - 50.7 to 61.2
+     - 50.5 to 61.6
      - ff, 70 C, 0.55 V
      - met
    * - ugf_khz
      - at least 200 kHz
-     - 226 to 332
      - 224 to 354
-     - ss, -30 C, 0.55 V
+     - 247.1 to 453.1
+     - fs, 70 C, 0.55 V
      - met
    * - phase_margin_deg
      - at least 50 deg
-     - 54.1 to 76.4
      - 53.7 to 74.2
+     - 57.8 to 76.7
      - fs, 70 C, 0.65 V
      - met
    * - supply_current_ua
      - at most 25 uA
-     - 10.5 to 13.7
      - 11.6 to 15.6
+     - 12.1 to 15.7
      - sf, 70 C, 0.65 V
      - met
    * - latch
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, -30 C, 0.55 V
+     - tt, 70 C, 0.65 V
      - met
    * - mc_gain_db_cold_low
      - at least 40 dB
-     - 50.8 to 53.8
      - 50.2 to 53.8
-     - tt, -30 C, 0.55 V, sample 36
+     - 51 to 53.4
+     - tt, -30 C, 0.55 V, sample 14
      - met
    * - mc_gain_db_cold_high
      - at least 40 dB
-     - 56.5 to 63.3
      - 55.8 to 64.2
-     - tt, -30 C, 0.65 V, sample 36
+     - 57.4 to 61.4
+     - tt, -30 C, 0.65 V, sample 20
      - met
    * - mc_gain_db_hot_low
      - at least 40 dB
-     - 49.8 to 52.7
      - 48.6 to 52.2
-     - tt, 70 C, 0.55 V, sample 28
+     - 50.3 to 52.2
+     - tt, 70 C, 0.55 V, sample 14
      - met
    * - mc_gain_db_hot_high
      - at least 40 dB
-     - 55 to 62
      - 53.6 to 62.2
-     - tt, 70 C, 0.65 V, sample 36
+     - 55.7 to 60.2
+     - tt, 70 C, 0.65 V, sample 20
      - met
    * - mc_latch_cold_low
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, -30 C, 0.55 V, sample 1
+     - tt, -30 C, 0.55 V, sample 9
      - met
    * - mc_latch_cold_high
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, -30 C, 0.65 V, sample 1
+     - tt, -30 C, 0.65 V, sample 9
      - met
    * - mc_latch_hot_low
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, 70 C, 0.55 V, sample 1
+     - tt, 70 C, 0.55 V, sample 9
      - met
    * - mc_latch_hot_high
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, 70 C, 0.65 V, sample 1
+     - tt, 70 C, 0.65 V, sample 9
      - met
    * - area_um2
-     - at most 20000 um2
-     - 17841
+     - at most 20,000 um2
      - 19,204
+     - 19,322
      - bounding box
      - met
    * - noise_1k
      - no limit (nV/rtHz)
-     - 245 to 329
      - 246 to 336
-     - tt, -30 C, 0.55 V
+     - 245.6 to 334.7
+     - sf, -30 C, 0.65 V
      - measured, no limit
    * - cmrr_1k
      - no limit (dB)
-     - 35.2 to 71.7
      - 34.3 to 81.7
-     - tt, -30 C, 0.55 V, sample 1
+     - 36.3 to 84.9
+     - tt, -30 C, 0.55 V, sample 30
      - measured, no limit
    * - slew
      - no limit (V/us)
-     - 0.087 to 0.131
      - 0.0853 to 0.143
-     - tt, -30 C, 0.55 V
+     - 0.101 to 0.174
+     - fs, -30 C, 0.55 V
      - measured, no limit
    * - cm_error_mv
      - at most 30 mV
-     - 1.32 to 257
      - 0.598 to 17.8
-     - fs, -30 C, 0.55 V
+     - 0.0523 to 8.2
+     - sf, -30 C, 0.55 V
      - met
    * - integrator_cm_error_mv
      - at most 30 mV
-     - 0.397 to 259
      - 0.27 to 15.2
-     - fs, -30 C, 0.55 V
+     - 0.00427 to 7.75
+     - sf, -30 C, 0.55 V
      - met
    * - swing_gain_db
      - at least 50 dB
-     - 40 to 52.5
      - 39.7 to 52.4
-     - ff, 70 C, 0.55 V, offset -100 mV
+     - 38.4 to 52.3
+     - fs, 70 C, 0.55 V, offset -100 mV
      - missed
    * - swing_latch
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, -30 C, 0.55 V, offset -100 mV
+     - tt, 70 C, 0.65 V, offset 100 mV
      - met
    * - cm_loop_pm_deg
      - at least 45 deg
-     - 52.6 to 61.9
      - 72.6 to 90.1
+     - 54 to 90.9
+     - ss, -30 C, 0.65 V
+     - met
+   * - input_cm_margin_db
+     - at least 6 dB
+     - 9.69 to 19.2
+     - 10.5 to 20.4
      - sf, -30 C, 0.55 V
      - met
    * - ibias_headroom_mv
      - at least 0 mV
      - 13.4 to 218
-     - 13.4 to 218
+     - 13.4 to 217.8
      - fs, -30 C, 0.55 V
      - met
    * - input_current_na
      - at most 0.08 nA
-     - 0.0069 to 0.525
      - 0.00875 to 0.761
+     - 0.00872 to 0.719
      - ss, 70 C, 0.65 V
      - missed, out of reach
    * - input_conductance_ns
      - at most 0.04 nS
-     - 0.647 to 13.7
      - 0.643 to 19.5
+     - 0.645 to 18.5
      - sf, 70 C, 0.65 V
      - missed, out of reach
    * - integrator_leak_ppm
-     - at most 3900 ppm
-     - 27.6 to 940,211
+     - at most 3,900 ppm
      - 24.9 to 351
-     - ff, 70 C, 0.55 V
+     - 29.2 to 521.9
+     - ff, 70 C, 0.65 V
      - met
-   * - input_cm_margin_db
-     - at least 6 dB
-     - -6.34 to 13.0
-     - 9.69 to 19.2
-     - sf, -30 C, 0.55 V
+   * - mc_ugf_khz
+     - at least 200 kHz
+     - 202.6 to 419.3
+     - 234.1 to 507.8
+     - tt, 70 C, 0.55 V, sample 39
+     - met
+   * - mc_cm_error_mv
+     - at most 30 mV
+     - 1.22 to 39
+     - 0.098 to 24.3
+     - tt, -30 C, 0.55 V, sample 8
+     - met
+   * - mc_ugf_khz_cold_slow
+     - at least 200 kHz
+     - 187.1 to 334.6
+     - 232.4 to 439.0
+     - ss, -30 C, 0.55 V, sample 39
+     - met
+   * - mc_cm_error_mv_cold_slow
+     - at most 30 mV
+     - 0.779 to 42.1
+     - 0.761 to 29.8
+     - sf, -30 C, 0.55 V, sample 22
+     - met
+   * - mc_phase_margin_deg_hot_fast
+     - at least 50 deg
+     - 45.1 to 61.9
+     - 53.5 to 62.8
+     - fs, 70 C, 0.65 V, sample 10
      - met
 
-The wiring adds capacitance but no resistance, so the DC figures do not move. `signoff sim signoff/integrator_ota.toml ac --schematic --samples 0` on this block gives 244 kHz and 60.2 degrees at the worst points, so the wiring costs 8 % of the unity-gain frequency and 6.5 degrees of phase margin, because the wiring on n1a and n1b adds to C1. The sizing of Cc took that into account, and it is the lever that holds the unity-gain frequency 10 % above its limit. The supply current needed none, as its worst figure, 15.6 uA, is 38 % under the limit. With one 30 x 30 um unit, this block had 215 kHz after extraction, and 28 um in place of 30 um brought it to 224 kHz, 12 % above the limit, for 2.3 degrees of phase margin.
+The wiring adds capacitance but no resistance, so the DC figures do not move. On the block before this revision, `signoff sim signoff/integrator_ota.toml ac --schematic --samples 0` gave 244 kHz and 60.2 degrees at the worst points, so the wiring cost 8 % of the unity-gain frequency and 6.5 degrees of phase margin, because the wiring on n1a and n1b adds to C1. Cc of 30 x 28 um took that into account. On this block the larger Rc holds the unity-gain frequency 24 % above its limit (247.1 kHz at fs, 70 C, 0.55 V), and the supply current stays 37 % under its limit (15.7 uA at sf, 70 C, 0.65 V).
 
 An earlier layout had the bottom plate of each CM on the node between CM and RM, over the wiring of the M4 rows. Its parasitic capacitance of about 100 fF formed a pole with RM's 1.47 MOhm near the loops' crossover, and the loops kept only 38.1 degrees at fs, -30 C, 0.65 V (a sign-off run on that layout with typical passives). Trial runs of the bench view with added capacitors at that point showed the loops to be most sensitive at err and at the node between CM and RM, and least at the pfet gate nodes and the outputs. RM now comes first from err and CM sits on the vss side, where its bottom plate is shorted, which gives the same network at err.
 
@@ -777,7 +813,7 @@ The common-mode sense explains the rest, which the first cut's study left open. 
 Common-mode reference of the outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the study's copy the stage-2 loop took its own reference, a port vocm beside vcm on the wells of MR2a and MR2b, while the inputs stayed at vcm. Its benches gave both as fractions of vdd (vcm_ratio and vocm_ratio), and each DC path from an output to an input carried a source of vocm - vcm, so that the inputs sat at vcm while the outputs sat at vocm. In its integrator bench the reset switches held each integrating capacitor at vocm - vcm for the same reason. The block does not have the port yet. It comes with the bias revision, because the move of the outputs changes the operating point of both stage-2 loops that were studied.
+In the study's copy the stage-2 loop took its own reference, a port vocm beside vcm on the wells of the stage-2 reference pfets, while the inputs stayed at vcm. Its benches gave both as fractions of vdd (vcm_ratio and vocm_ratio), and each DC path from an output to an input carried a source of vocm - vcm, so that the inputs sat at vcm while the outputs sat at vocm. In its integrator bench the reset switches held each integrating capacitor at vocm - vcm for the same reason. The block does not have the port yet. It comes with the bias revision, because the move of the outputs changes the operating point of both stage-2 loops that were studied.
 
 Margin is taken as Vds less Vdsat, of the worse of M2 and M6 in the high half and of M4 in the low half, at the operating point with the outputs 100 mV either side of vocm. It was swept at 0.55 V over the five corners at -30 and 70 C with the current sense. The worst of both sides is at fs and 70 C, and the two are equal at 0.423 vdd with 89 mV each. Taken as Vds less 4 kT/q, they are equal at 0.416 vdd with 29 mV each (worst pfet at sf, worst nfet at fs, both at 70 C). The study set vocm to 0.42 vdd. The sense moves the common mode 17 to 32 mV upwards at the ends, and the margins include that movement, so a linear sense moves the equal point up to about 0.46 vdd.
 
@@ -789,7 +825,7 @@ Linear common-mode sense
 Two linearised senses were tried from the kit's devices.
 
 - Resistive average. Two res_xhigh_po of w 0.35 um and l 1350 um (about 10 Mohm) from outp and outn meet at cm2, which carries the wells of MS2a and MS2b. The average is exact, but each output sees the resistor, which is about a tenth of the balanced g_margin.
-- Degenerated sense. Each of MS2a, MS2b, MR2a and MR2b has its own res_xhigh_po of w 0.35 um and l 270 um (about 2 Mohm) from vdd to its source. The drop is about 60 mV and the sense keeps out of triode, but (gm + gmb) R is only about 1.3, so the curvature falls by about half.
+- Degenerated sense. Each stage-2 sense and reference pfet had its own res_xhigh_po of w 0.35 um and l 270 um (about 2 Mohm) from vdd to its source. The drop is about 60 mV and the sense keeps out of triode, but (gm + gmb) R is only about 1.3, so the curvature falls by about half.
 
 Record of the swing attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -844,10 +880,36 @@ No attempt meets swing_gain_db at 0.55 V. Every point at 0.65 V is met, and no a
 
 The resistive average holds the common mode still over the swing but costs 2 dB of balanced gain and 2700 um of resistor, and its start-up leaves the common mode 4 to 290 mV off, which breaks cm_error_mv. The degenerated sense cuts the rise of the common mode from 23 to 7.5 mV and keeps the balanced gain, but its start-up leaves the common mode 11 to 284 mV off. Neither is kept, and the block keeps its current sense at vcm. A further move to 50 dB at 0.55 V needs more room in the high half than vocm can give, for example a shorter M6 stack or less current in M8 and M6. swing_gain_db stays listed in signoff/pending with the block's own figure, and swing_latch is met on the extracted layout.
 
+Cost of the benches
+-------------------
+
+The ac bench judges the latch with one transient of 300 us: the start-up with vdd ramped from zero, a kick of -100 mV of differential input at 100 us, and one of +100 mV at 200 us, each held for 20 us. A stage latches, as before, when its own DC gain has the wrong sign, when the start-up leaves the outputs more than 0.4 vdd apart, or when the kicks do not leave the outputs where start-up did. The last test reads the outputs at 95, 200 and 300 us and flags either kick end more than 0.05 vdd from the start-up value. A healthy stage returns after each kick. A bistable one follows the kicks, and ends them on opposite sides. One that stays where the first kick put it ends away from its start-up value. In the two transients of the old bench, the same stage ended the two kicks at +x and -x, which the old test of opposite sides more than 0.1 vdd apart caught for x above 0.05 vdd, so the meaning is unchanged. The stand-ins whose stage has the wrong sign are still moving towards the rails at 95 us, so the kicks now flag them too.
+
+ngspice's default maximum step is the smaller of the print step and a fiftieth of the run, 0.5 us for both benches before. The ac bench's transient now runs with a maximum step of 1 us, and the step bench's with 50 ns in place of its fixed 10 ns. A maximum step of 4 us read the same figures at tt, 27 C, 0.6 V, but in one mismatch sample at sf, -30 C, 0.55 V it let the supply ramp end in a false latch with the outputs 0.74 V apart. With 2, 1 and 0.5 us that sample started cleanly with the same figures (doc/reports/mismatch_study.rst).
+
+Each deck that the tool runs outside signoff has a start-up file in its folder with one thread and signoff's compatibility mode (ngbehavior hsa and ng_nomodcheck). Without it one ac run of the extracted block took 11.2 s, against 6.4 s with it.
+
+Cost of one run on the extracted block of 0a93640 at tt, 27 C, 0.6 V, each re-run three times on one core of an otherwise quiet machine, with signoff's start-up file (median of the three):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (s)
+     - After (s)
+   * - ac
+     - 9.1
+     - 6.2
+   * - step
+     - 7.8
+     - 3.1
+
+Every figure of the two runs agrees within its resolution. The figures of the operating point, the ac sweeps and the noise are the same to all printed digits. startup_cm_error_mv moved from 4.77509 to 4.7751 mV, and startup_v, kick_plus_v and kick_minus_v, which sit within 3 nV of zero, stay within 3 nV of zero. slew_v_us moved from 0.113604 to 0.113594 V/us (0.01 %) and rise_20_80_us from 0.528149 to 0.528197 us, with step_initial_v within 0.4 nV of zero and step_final_v and step_cm_error_mv unchanged.
+
 CI budget
 ---------
 
-CI runs on two cores. The figures below come from .ci/run on a clean clone of main at the commit of the whole layout (8b54793), held to two cores by taskset with an empty HOME, which took 43 min 34 s and ended SIGNOFF OPEN. The device tables were added after that run, and `make -j 2 tables` took 1 min 14 s on its own.
+CI runs on two cores. The figures below come from .ci/run on a clean clone of main at commit 3d43ef9, held to two cores by taskset with an empty HOME on an otherwise quiet machine. It took 37 min 43 s and ended SIGNOFF OPEN, with every failure on signoff/pending. The times of the first parts are read from the times of the files that each part wrote.
 
 .. list-table::
    :header-rows: 1
@@ -857,29 +919,27 @@ CI runs on two cores. The figures below come from .ci/run on a clean clone of ma
      - Two cores
    * - device tables (make -j 2 tables)
      - 5 sections
-     - 1.2 min
+     - 1.0 min
    * - netlist, layout script, Magic, and the guard-ring check
      - 3 Magic runs
-     - under 1 min
+     - 0.3 min
    * - tests (make test)
-     - 116 cases
+     - 133 cases
      - 1.3 min
    * - DRC, LVS, extraction and LEF of four cells
      - 4 cells
-     - 1.5 min
+     - 1.2 min
    * - spec rows on the extracted layout
-     - 245 ac, 45 step, 45 cm_loop, 45 integrator
-     - 30 min
+     - 365 ac, 45 each of step, cm_loop, input_cm_loop and integrator
+     - 27.6 min
    * - faults, one core each
      - cc_fifth runs 45 ac, the others Magic and LVS
-     - 12.5 min
+     - 7.5 min
    * - total
      -
-     - about 46 min
+     - 37.7 min
 
-benches/input_cm_loop.sp came later. Its 45 runs took 3 min 28 s of one core on the extracted block (`signoff sim` with two workers), which adds under 2 min to the spec stage on two cores. The closing note of each issue gives the measured two-core time of .ci/run.
-
-One ac run on the extracted block at tt, 27 C and 0.6 V took 17.6 s on one core, of which 8 s were the model load and the operating point and 6 s the two transients that judge a latch. The fault cc_fifth runs the phase-margin row alone, 45 ac runs on one core, and sets the length of the fault stage.
+The ac bench carries 120 more runs than before, for the mismatch rows at ss, sf and fs, and the spec stage still fell from 29.8 to 27.6 min against the two-core run of 0a93640, because each run costs less (see Cost of the benches). That leaves 22 minutes of the 60-minute limit for the sizing step's two faults, the prediction check and the later blocks. A run with the other cores busy took 57 min 48 s before this revision, so a busy machine may cost a third more.
 
 Input wells
 -----------
@@ -976,6 +1036,6 @@ At the hot corners the bench reads less than this estimate. In the study of the 
 Figures
 ~~~~~~~
 
-On the extracted layout (`signoff run -j 7 signoff/integrator_ota.toml` on this block) the leak is 24.9 to 351 ppm at all 45 points, at most a tenth of the limit, with the largest at ff, 70 C and 0.55 V. Before the common-mode feedforward the output common mode oscillated at sf, -30 C and 0.55 V, and the hold lost the whole output there (940,211 ppm).
+On the extracted layout (`signoff run -j 8 signoff/integrator_ota.toml` on commit 3d43ef9) the leak is 29.2 to 522 ppm at all 45 points, at most a seventh of the limit, with the largest at ff, 70 C and 0.65 V. Before the common-mode feedforward the output common mode oscillated at sf, -30 C and 0.55 V, and the hold lost the whole output there (940,211 ppm).
 
 tests/benches.test holds the figure against stand-ins with a known conductance between the inputs, which the common mode does not see. One case leaks 4.8 % past the limit and one 5.1 % inside it, and each agrees with the hand figure within 0.5 %. A negative conductance grows the output, and the bench counts the growth as a leak of the same size. A stand-in whose outputs hold nothing gives 1000000 ppm, and a netlist without the OTA fails the run.

@@ -1,7 +1,7 @@
 Design review of the integrator OTA
 ===================================
 
-This table follows the project's design review of the plan. Each finding is given with its failing case, its severity, the fix and the test or run that covers it. Where the covering test comes with a later part, the item stands in signoff/pending under the key given here. The second part holds the cases of the second review of the plan, and the third the cases of the review of the bias revision. Since the whole block is laid out (issue 3), every row named here runs on the extracted layout at every point of the locked file, and the schematic is no longer signed off.
+This table follows the project's design review of the plan. Each finding is given with its failing case, its severity, the fix and the test or run that covers it. Where the covering test comes with a later part, the item stands in signoff/pending under the key given here. The second part holds the cases of the second review of the plan, the third the cases of the review of the bias revision, and the fourth the findings of the review of the common-mode feedforward. Since the whole block is laid out (issue 3), every row named here runs on the extracted layout at every point of the locked file, and the schematic is no longer signed off.
 
 First review
 ------------
@@ -118,3 +118,43 @@ The review of the plan's Revision 1 gave four findings, R1 to R4, and a note on 
      - Held in part. The gate node of the whole M4 had its pole at 1.30 MHz against a loop-2 crossover of 306 kHz at tt, 27 C, 0.6 V, and at 1.40 MHz against 447 kHz at sf, -30 C, 0.65 V, in the servo form. It costs part of the margin at the fast corners. The study also found a third common-mode loop through the input wells, which the loop bench does not open (doc/design.rst, Bias revision).
      - The loop breaks stay at the gates of MN1 and MN2, which close each loop in both forms of the revision, and the servo form adds breaks at the gates of MP1 and MP2. benches/input_cm_loop.sp opens the third loop at the inputs, in the integrator's capacitors, and the row input_cm_margin_db asks for 6 dB of margin (doc/design.rst, Path through the inputs).
      - Not built yet for the vbn2 pole, which comes with the bias revision. The third loop is measured, and with the common-mode feedforward it keeps at least 9.7 dB on the extracted layout, against -6.3 dB before.
+
+Review of the common-mode feedforward
+-------------------------------------
+
+The review of the plan's Revision 2 gave five findings, F1 to F5, from three schematic runs, a fresh mismatch draw on the extracted block and the timing of signoff's decks. The figures of this part come from `signoff run -j 8 signoff/integrator_ota.toml` on the extracted block of commit 3d43ef9 unless a case says otherwise (doc/design.rst, Mismatch and Cost of the benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The path through the inputs kept 8.6 dB of margin with 2 pF to vcm (integration), but 3.4 dB with 50 fF (sampling) and 1.9 dB with Cf shorted (reset), at sf, -30 C, 0.55 V on the schematic.
+     - breaks input_cm_margin_db in two clock phases
+     - Not built yet. It comes with the issue on the integrator's common mode in every clock phase, which opens the path in each phase. This revision raised the integration-phase margin from 9.7 to 10.5 dB on the extracted layout.
+     - The issue on the clock phases (input_cm_margin_db in each phase, and a hand figure of the return factor).
+   * - F2
+     - The stage current followed the copy's matching. The unity-gain frequency fell to 187.1 kHz at ss, -30 C, 0.55 V in CI's samples and to 202.6 kHz at tt, 70 C, 0.55 V.
+     - breaks ugf_khz in mismatch
+     - The stage-1 share falls from 0.77 to 0.73, and Rc rises to 258 kOhm, which raises the unity-gain frequency at the cold slow corners. The least sample is now 232.4 kHz at ss, -30 C, 0.55 V and 234.1 kHz at tt.
+     - The rows mc_ugf_khz and mc_ugf_khz_cold_slow. benches/stage1_sigma.tcl holds the sigma of the stage-1 current from the kit's coefficients against 40 samples (8.5 % against 7.1 %).
+   * - F3
+     - The common-mode error reached 39.0 mV at tt and 42.1 mV at ss, -30 C, 0.55 V in CI's samples.
+     - breaks cm_error_mv in mismatch
+     - A sensitivity study showed the loops' own offset at every point, the nfet mirror as much as the sense pfets. Both loops share one reference branch, MS has twice the area, MD and MO four times at L = 8 um, and the systematic offset at ss, -30 C, 0.55 V falls from -14 to -6 mV. The worst sample is now 24.3 mV at tt and 29.8 mV at sf, -30 C, 0.55 V.
+     - The rows mc_cm_error_mv and mc_cm_error_mv_cold_slow.
+   * - F4
+     - One ac run of the extracted block took 17.5 s, most of it in two latch transients.
+     - threatens the 60-minute CI limit
+     - One transient with both kicks and a maximum step of 1 us in the ac bench, a maximum step of 50 ns in the step bench, and signoff's compatibility mode in every deck that the tool runs. An ac run fell from 9.1 to 6.2 s and a step run from 7.8 to 3.1 s on one core of this machine. A maximum step of 4 us, as the finding proposed, gave a false latch at sf, -30 C, 0.55 V.
+     - The figures of both benches before and after, and the two-core CI time in doc/design.rst.
+   * - F5
+     - The phase margin fell to 48.0 degrees at fs, 70 C, 0.65 V in a fresh draw, against 53.7 degrees without mismatch.
+     - breaks phase_margin_deg in mismatch
+     - Rc from 184 to 258 kOhm moves the zero of Cc and Rc towards the crossover. The margin without mismatch is now 57.8 degrees there, and the least sample 53.5 degrees.
+     - The row mc_phase_margin_deg_hot_fast, and the own draw with seed 2026 (53.4 degrees at worst).

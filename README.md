@@ -33,7 +33,7 @@ The sign-off is `signoff run signoff/integrator_ota.toml`, run on what `make` ha
 | bin/lathe-body | the command |
 | lib/lathe/ | the Tcl package, one file for each step |
 | configs/ | one configuration for each block |
-| benches/ | the ngspice benches and the window probes |
+| benches/ | the ngspice benches, the window probes and two study scripts that CI does not run (time_ac.tcl, stage1_sigma.tcl) |
 | cells/ | committed small views: the block's LEF, which the sign-off holds equal to the one just built |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | tcltest files, tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted bugs |
