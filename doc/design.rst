@@ -329,9 +329,9 @@ The kit's mismatch is a threshold shift of A / sqrt(W L) on each finger, with A 
      - 11.5
      - 6.3
 
-The loops' own offset set the common-mode error at every point, 11.0 to 11.6 mV of sigma at all four, and the copies added less than 1.4 mV. The nfet mirror of each loop mattered as much as its sense pfets, because its threshold enters as gm/I of the mirror divided by gmb/I of the sense. The copies set the stage-1 current instead. MF1a, MF1b and MQ1 gave 0.047, 0.047 and 0.034 uA of its 0.088 uA sigma at ss, -30 C, 0.55 V (9.2 % of 0.96 uA), which the unity-gain frequency follows.
+The loops' own offset set the common-mode error at every point, 11.0 to 11.6 mV of sigma at all four, and each copy added less than 1.4 mV. The nfet mirror of each loop mattered as much as its sense pfets, because its threshold enters as gm/I of the mirror divided by gmb/I of the sense. The copies set the stage-1 current instead. MF1a, MF1b and MQ1 gave 0.047, 0.047 and 0.034 uA of its 0.088 uA sigma at ss, -30 C, 0.55 V (9.2 % of 0.96 uA), which the unity-gain frequency follows.
 
-The systematic offset of the loops was -14 mV at ss, -30 C, 0.55 V. There MS works 82 mV from triode and its drain, err, sits 60 mV above the drain of the reference, so the sense and the mirror run at different drain voltages.
+The systematic offset of the loops was -14 mV at ss, -30 C, 0.55 V. There MS keeps only 82 mV of source-drain voltage, about 4 Vt at -30 C, and its drain, err, sits 60 mV above the drain of the reference, so the sense and the mirror run at different drain voltages.
 
 Design
 ~~~~~~
