@@ -482,7 +482,7 @@ Each point saves id, gm, gmbs, gds, the signed vth, the junction currents ibd an
 
 The loader reads a table's header and finds its blocks, and reads a block's rows when they are first needed. It interpolates within one temperature and one L, and never extrapolates. Currents and conductances go by the logarithm of their size where all eight neighbours share a sign, and the other columns linearly. A point outside the grid fails with the error code LATHE TABLE OUTSIDE, which names the device, the section, the temperature, L and the coordinate, so that the solver can drop a candidate on it. A missing table, a truncated one, a garbled row and a table for another kit each fail with the file and the line.
 
-tests/tables.test builds small tables of four sections and holds them against ngspice. At VGS = 0.3 V, VDS = 0.1 V and VBS = 0.1 V, id, gm, gmbs, gds, vth, gbs and cgg of both devices agree with a direct operating point within 2 %. Halfway between grid points at VGS = 0.3125 V and VDS = 45 mV, gds agrees within 0.3 % for both devices. The three window corners at L = 2 um read back as 14.5, 4.91 and 28.1 nA per square, against the same figures in doc/reports/pfet_window.rst.
+tests/tables.test builds small tables of four sections and holds them against ngspice. At VGS = 0.3 V, VDS = 0.1 V and VBS = 0.1 V, id, gm, gmbs, gds, vth, gbs and cgg of both devices agree with a direct operating point within 2 %. Halfway between grid points at VGS = 0.3125 V and VDS = 45 mV, gds agrees within 0.3 % for both devices. Halfway points cannot show an interpolation that runs the wrong way along an axis, because both weights are a half there, so the file also reads points a quarter of a step along each axis at L = 2 um in all four sections. id along VGS agrees within 2 %, gds along VDS within 2 % and vth along VBS within 1 mV. In the runs of the change that added these cases the worst errors were 0.30 %, 0.28 % and 0.11 mV, and exchanged weights would have missed by at least 10 %, 6.9 % and 5.8 mV. The three window corners at L = 2 um read back as 14.5, 4.91 and 28.1 nA per square, against the same figures in doc/reports/pfet_window.rst.
 
 `make -j 2 tables` built all five tables in 1 min 14 s on two cores of this machine. Each table is about 89 MB.
 
@@ -1038,4 +1038,4 @@ Figures
 
 On the extracted layout (`signoff run -j 8 signoff/integrator_ota.toml` on commit 3d43ef9) the leak is 29.2 to 522 ppm at all 45 points, at most a seventh of the limit, with the largest at ff, 70 C and 0.65 V. Before the common-mode feedforward the output common mode oscillated at sf, -30 C and 0.55 V, and the hold lost the whole output there (940,211 ppm).
 
-tests/benches.test holds the figure against stand-ins with a known conductance between the inputs, which the common mode does not see. One case leaks 4.8 % past the limit and one 5.1 % inside it, and each agrees with the hand figure within 0.5 %. A negative conductance grows the output, and the bench counts the growth as a leak of the same size. A stand-in whose outputs hold nothing gives 1000000 ppm, and a netlist without the OTA fails the run.
+tests/benches.test holds the figure against stand-ins with a known conductance between the inputs, which the common mode does not see. One case leaks 4.8 % past the limit and one 5.1 % inside it, and each agrees with the hand figure within 0.5 %. A negative conductance grows the output, and the bench counts the growth as a leak of the same size. A stand-in whose outputs hold nothing gives 1000000 ppm, and a netlist without the OTA fails the run. The step moves the charge Cs hold_v onto Cf, so an OTA of gain A holds hold_v k A / (A + 1 + k), where k = Cs/Cf. The stand-in without input conductance holds 99.80 mV, as that gives for k = 1 and A = 1000. With Cf set so that the stand-in holds 49 % and 51 % of the step, the bench counts the first as the whole step lost and the second as held.

@@ -29,7 +29,7 @@ First review
      - The tables' 50 mV VDS grid and linear interpolation overstate gds7 by 1.64 times.
      - blocks the tool
      - The tables step sweeps VDS from 10 mV to 0.2 V in 10 mV, then to 0.65 V in 50 mV, and the loader interpolates the logarithms of currents and conductances.
-     - tests/tables.test holds gds halfway between grid points at VDS = 45 mV against a direct operating point within 5 % (0.3 % found). The prediction check comes later (lathe-body:predict).
+     - tests/tables.test holds gds halfway between grid points at VDS = 45 mV against a direct operating point within 5 % (0.3 % found), and a quarter of a step along VDS within 2 % in four sections. The prediction check comes later (lathe-body:predict).
    * - 4
      - The latch figure read offset as a latch and missed a latch of both stages at once.
      - blocks sign-off

@@ -197,6 +197,130 @@ test ac-kick-returning {a stand-in that the kicks move and that returns does not
         [latch_messages [run_log $ac kick_returning]]
 } -result {{} {}}
 
+# The latch limits of the ac bench as fractions of vdd, and the margin of
+# each case on either side of its limit
+set startup_limit 0.4
+set kick_limit 0.05
+set margin 0.02
+
+# The value of a two-terminal element of a deck, such as "rfa kb in 1meg"
+proc element {deck name} {
+    if {![regexp -line "^$name\\s+\\S+\\s+\\S+\\s+(\\S+)\\s*\$" [lathe::read_file $deck] -> value]} {
+        error "$deck has no element $name"
+    }
+    return [number $value]
+}
+
+proc atanh {x} {
+    return [expr {log((1 + $x) / (1 - $x)) / 2}]
+}
+
+# The input offset that holds the outputs of the offset stand-in D apart in
+# the transients, where the servo is resistive feedback of gain -1. The
+# dividers load each output with gf and put the inputs at -D/4 and D/4, so
+# each stage 1 sees half the offset less D/4, through both tanh stages. For
+# small D this is D (A + 2) / 2A, as in ac-output-offset.
+proc offset_for {p output} {
+    global ac
+    dict with p {}
+    set gf [expr {1 / ([element $ac rfa] + [element $ac rib])}]
+    set first [expr {$current2 / $gm2 * [atanh [expr {($g2 + $gf) * $output / 2 / $current2}]]}]
+    set input [expr {$current1 / $gm1 * [atanh [expr {$g1 * $first / $current1}]]}]
+    return [expr {2 * $input + $output / 2}]
+}
+
+# The time of each reading of the ac bench's transient
+proc reading_times {} {
+    global ac
+    set text [lathe::read_file $ac]
+    set result {}
+    foreach {reading measure} {startup_v m_start kick_plus_v m_plus kick_minus_v m_minus} {
+        if {![regexp "meas tran $measure find d at=(\\S+)" $text -> time]} {
+            error "$ac has no $measure reading"
+        }
+        lappend result $reading [number $time]
+    }
+    return $result
+}
+
+# The ac bench on the offset stand-in, with an offset that holds the outputs
+# ratio times limit times vdd apart at the covered readings and is off at the
+# others. The offset steps midway between readings, or stays on from before
+# the start or to after the end. The result is the latched flag, the readings
+# that miss the hand figures by more than a tenth of the margin, and the
+# latch messages.
+proc latch_case {name limit ratio covered} {
+    global ac build temp vdd cload margin
+    set output [expr {$ratio * $limit * $vdd}]
+    set tolerance [expr {$margin / 10 * $limit * $vdd}]
+
+    # offset window
+    set times [reading_times]
+    set readings [dict keys $times]
+    set moments [dict values $times]
+    set first [lsearch -exact $readings [lindex $covered 0]]
+    set last [lsearch -exact $readings [lindex $covered end]]
+    if {$first < 0 || $last < 0} {
+        error "$covered are not readings of $ac"
+    }
+    set on -1
+    set off 1
+    if {$first > 0} {
+        set on [expr {([lindex $moments $first-1] + [lindex $moments $first]) / 2}]
+    }
+    if {$last < [llength $readings] - 1} {
+        set off [expr {([lindex $moments $last] + [lindex $moments $last+1]) / 2}]
+    }
+
+    # stand-in with that offset
+    set path [case input_offset]
+    set text [lathe::read_file $path]
+    set offset [offset_for [parameters $path] $output]
+    if {![regsub -line {^\.param offset_v=.*$} $text ".param offset_v=$offset offset_on=$on offset_off=$off" text]} {
+        error "$path has no offset_v line"
+    }
+    set cell [file join $build cells input_offset_$name.spice]
+    lathe::write_file $cell $text
+    set figures [lathe::simulate::bench $ac [list $cell] "" $temp $vdd $cload [folder $ac input_offset_$name]]
+
+    # readings against the hand figures
+    set expected {}
+    foreach reading $readings {
+        lappend expected $reading [expr {$reading in $covered ? $output : 0}] $tolerance
+    }
+    list [dict get $figures latched] [misses $figures $expected] [latch_messages [run_log $ac input_offset_$name]]
+}
+
+test ac-startup-inside {outputs that start just inside the limit apart do not latch} -body {
+    latch_case startup_inside $startup_limit [expr {1 - $margin}] {startup_v kick_plus_v kick_minus_v}
+} -result {0 {} {}}
+
+test ac-startup-past {outputs that start just past the limit apart latch} -body {
+    latch_case startup_past $startup_limit [expr {1 + $margin}] {startup_v kick_plus_v kick_minus_v}
+} -result {1 {} {start-up {no stable}}}
+
+test ac-startup-past-negative {outputs that start just past the limit apart the other way latch} -body {
+    latch_case startup_past_negative $startup_limit [expr {-1 - $margin}] {startup_v kick_plus_v kick_minus_v}
+} -result {1 {} {start-up {no stable}}}
+
+test ac-kick-plus-inside {outputs that end the first kick just inside the limit from start-up do not latch} -body {
+    latch_case kick_plus_inside $kick_limit [expr {1 - $margin}] kick_plus_v
+} -result {0 {} {}}
+
+test ac-kick-plus-past {outputs that end the first kick just past the limit from start-up latch} -body {
+    latch_case kick_plus_past $kick_limit [expr {1 + $margin}] kick_plus_v
+} -result {1 {} {{the kicks} {no stable}}}
+
+# The second kick's cases move the outputs the other way, which also checks
+# that the bench takes the size of the move
+test ac-kick-minus-inside {outputs that end the second kick just inside the limit from start-up do not latch} -body {
+    latch_case kick_minus_inside $kick_limit [expr {-1 + $margin}] kick_minus_v
+} -result {0 {} {}}
+
+test ac-kick-minus-past {outputs that end the second kick just past the limit from start-up latch} -body {
+    latch_case kick_minus_past $kick_limit [expr {-1 - $margin}] kick_minus_v
+} -result {1 {} {{the kicks} {no stable}}}
+
 # The servo drives the difference of the inputs to offset - D/2, where D is
 # outp - outn, so D = A (offset - D/2) and each output sits at
 # offset A / (2 + A) from vcm
@@ -242,14 +366,6 @@ test ac-input-load-swapped {input current and conductance, the larger current at
     set p [dict merge [parameters [case two_pole]] [parameters [case add_input_load_swapped]]]
     misses [run $ac two_pole add_input_load_swapped] [input_figures $p]
 } -result {}
-
-# The value of a two-terminal element of a deck, such as "rfa kb in 1meg"
-proc element {deck name} {
-    if {![regexp -line "^$name\\s+\\S+\\s+\\S+\\s+(\\S+)\\s*\$" [lathe::read_file $deck] -> value]} {
-        error "$deck has no element $name"
-    }
-    return [number $value]
-}
 
 # Common mode of the stage-1 outputs v1 and of the outputs vo, both from vcm,
 # with DC currents i1 and i2 into each. The servo's divider, rfa over rib,
@@ -332,8 +448,30 @@ test step-slew {slew of a stand-in with a known current limit} -body {
     dict with p {}
     set slew [expr {2 * $current / ($c + [number $cload]) / 1e6}]
     set final [expr {$step_v * ($gm / $g) / (1 + $gm / $g)}]
+    set rise [expr {0.6 * $step_v / $slew}]
     misses [run $step current_limit] [list slew_v_us $slew [expr {0.005 * $slew}] \
-        step_final_v $final [expr {0.001 * $final}]]
+        step_final_v $final [expr {0.001 * $final}] rise_20_80_us $rise [expr {0.005 * $rise}]]
+} -result {}
+
+# With currents Ip and In into the outputs at rest, the inputs see -D, so
+# g D = 2 I tanh(-gm D / 2 I) + Ip - In, and the common mode is (Ip + In) / 2g
+# whatever the outputs' difference
+test step-rest {difference and common mode of the outputs before and after the step} -body {
+    set p [dict merge [parameters [case current_limit]] [parameters [case add_output_currents]] [parameters $step]]
+    dict with p {}
+    set low 0.0
+    set high [expr {($current_p - $current_n) / $g}]
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {$g * $middle > 2 * $current * tanh(-$gm * $middle / 2 / $current) + $current_p - $current_n} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set cm [expr {($current_p + $current_n) / (2 * $g) * 1e3}]
+    misses [run $step current_limit add_output_currents] [list step_initial_v $low [expr {0.001 * $low}] \
+        step_cm_error_mv $cm [expr {0.001 * $cm}]]
 } -result {}
 
 # Closed-form figures of stand-in loop n: a transconductance into a
@@ -380,6 +518,109 @@ test cm-loop-positive {a loop of the wrong sign has no margin} -body {
 test cm-loop-missing-view {a netlist without the open-loop view fails the run} -body {
     run $cm_loop two_pole
 } -returnCodes error -match glob -result {ngspice*}
+
+# Gain in dB and phase in degrees of stand-in loop n at a frequency
+proc cm_response {p n frequency} {
+    global pi
+    set gain [expr {[dict get $p gma$n] * [dict get $p ra$n] * [dict get $p gmb$n] * [dict get $p rb$n]}]
+    set ratio1 [expr {2 * $pi * $frequency * [dict get $p ra$n] * [dict get $p ca$n]}]
+    set ratio2 [expr {2 * $pi * $frequency * [dict get $p rb$n] * ([dict get $p cb$n] + [dict get $p cg$n])}]
+    return [list [expr {20 * log10($gain) - 10 * log10((1 + $ratio1 ** 2) * (1 + $ratio2 ** 2))}] \
+        [expr {-(atan($ratio1) + atan($ratio2)) * 180 / $pi}]]
+}
+
+# The figures of a loop case, with the phase of each loop at 1 Hz from the
+# bench's measurement lines, which it prints for loop 1 and then loop 2
+proc loop_figures {name} {
+    global cm_loop
+    set figures [run $cm_loop $name]
+    set phases [regexp -all -inline -line {^m_start\s*=\s*(\S+)$} [run_log $cm_loop $name]]
+    if {[llength $phases] != 4} {
+        error "$cm_loop measured [expr {[llength $phases] / 2}] phases at 1 Hz on $name, not 2"
+    }
+    dict set figures loop1_start_deg [lindex $phases 1]
+    dict set figures loop2_start_deg [lindex $phases 3]
+    return $figures
+}
+
+# The last frequency of the loop bench's sweeps
+proc sweep_end {} {
+    global cm_loop
+    if {![regexp {\nac dec \d+ \S+ (\S+)\n} [lathe::read_file $cm_loop] -> end]} {
+        error "$cm_loop has no ac sweep"
+    }
+    return [number $end]
+}
+
+# The two cases differ in the first pole of loop 1 alone, and the loop
+# crosses 0 dB with an ordinary margin, so that only the phase at 1 Hz
+# decides
+test cm-loop-start-phase-inside {a loop 89 degrees behind at 1 Hz keeps its margin} -body {
+    set p [parameters [case cm_loop_start_phase_inside]]
+    set figures [loop_figures cm_loop_start_phase_inside]
+    set loop1 [cm_two_pole $p 1]
+    set loop2 [cm_two_pole $p 2]
+    set phase [lindex [cm_response $p 1 1] 1]
+    list [misses $figures [concat $loop1 $loop2 [list loop1_start_deg $phase 0.01 \
+            cm_loop_pm_deg [expr {min([lindex $loop1 7], [lindex $loop2 7])}] 0.2]]] \
+        [format %.2f $phase] [regexp -line {^loop \d has phase} [run_log $cm_loop cm_loop_start_phase_inside]]
+} -result {{} -89.00 0}
+
+test cm-loop-start-phase-past {a loop 91 degrees behind at 1 Hz has no margin} -body {
+    set p [parameters [case cm_loop_start_phase_past]]
+    set figures [loop_figures cm_loop_start_phase_past]
+    set phase [lindex [cm_response $p 1 1] 1]
+    list [misses $figures [concat [lrange [cm_two_pole $p 1] 0 5] [cm_two_pole $p 2] \
+            [list loop1_pm_deg 0 0 loop1_start_deg $phase 0.01 cm_loop_pm_deg 0 0]]] \
+        [format %.2f $phase] [regexp -line {^loop 1 has phase} [run_log $cm_loop cm_loop_start_phase_past]]
+} -result {{} -91.00 1}
+
+# Loop 2 is flat at a gain just above or just below 1 up to its first pole
+test cm-loop-start-gain-inside {a loop just above 0 dB at 1 Hz crosses and has a margin} -body {
+    set p [parameters [case cm_loop_start_gain_inside]]
+    set loop1 [cm_two_pole $p 1]
+    set loop2 [cm_two_pole $p 2]
+    list [misses [run $cm_loop cm_loop_start_gain_inside] [concat $loop1 $loop2 \
+            [list cm_loop_pm_deg [expr {min([lindex $loop1 7], [lindex $loop2 7])}] 0.2]]] \
+        [format %.2f [lindex [cm_response $p 2 1] 0]]
+} -result {{} 0.17}
+
+test cm-loop-start-gain-past {a loop just below 0 dB at 1 Hz has no crossing and no margin} -body {
+    set p [parameters [case cm_loop_start_gain_past]]
+    set gain [lindex [cm_response $p 2 1] 0]
+    list [misses [run $cm_loop cm_loop_start_gain_past] [concat [cm_two_pole $p 1] \
+            [list loop2_dc_db $gain 0.02 loop2_ugf_khz 0 0 loop2_pm_deg 0 0 cm_loop_pm_deg 0 0]]] \
+        [format %.2f $gain]
+} -result {{} -0.18}
+
+# Loop 1 crosses 0 dB just before or just after the end of the sweep
+test cm-loop-end-gain-inside {a loop that crosses 0 dB just inside the sweep has a margin} -body {
+    set p [parameters [case cm_loop_end_gain_inside]]
+    set loop1 [cm_two_pole $p 1]
+    set loop2 [cm_two_pole $p 2]
+    list [misses [run $cm_loop cm_loop_end_gain_inside] [concat $loop1 $loop2 \
+            [list cm_loop_pm_deg [expr {min([lindex $loop1 7], [lindex $loop2 7])}] 0.2]]] \
+        [format %.2f [lindex [cm_response $p 1 [sweep_end]] 0]]
+} -result {{} -0.18}
+
+test cm-loop-end-gain-past {a loop above 0 dB up to the end of the sweep has no margin} -body {
+    set p [parameters [case cm_loop_end_gain_past]]
+    list [misses [run $cm_loop cm_loop_end_gain_past] [concat [cm_two_pole $p 2] \
+            [list loop1_dc_db [lindex [cm_response $p 1 1] 0] 0.02 loop1_ugf_khz 0 0 loop1_pm_deg 0 0 \
+                cm_loop_pm_deg 0 0]]] \
+        [format %.2f [lindex [cm_response $p 1 [sweep_end]] 0]]
+} -result {{} 0.17}
+
+# A loop of the wrong sign starts at 180 degrees less its lag
+test cm-loop1-positive {loop 1 of the wrong sign has no margin, and loop 2 keeps its own} -body {
+    set p [parameters [case cm_loop1_positive]]
+    set figures [loop_figures cm_loop1_positive]
+    set log [run_log $cm_loop cm_loop1_positive]
+    list [misses $figures [concat [cm_two_pole $p 2] \
+            [list loop1_pm_deg 0 0 cm_loop_pm_deg 0 0 loop1_dc_db [lindex [cm_response $p 1 1] 0] 0.02 \
+                loop1_start_deg [expr {180 + [lindex [cm_response $p 1 1] 1]}] 0.01]]] \
+        [regexp -line {^loop 1 has phase} $log] [regexp -line {^loop 2 has phase} $log]
+} -result {{} 1 0}
 
 # Output common mode of the stand-in for an input common mode v, through the
 # tanh of each stage and the common-mode conductances
@@ -506,10 +747,74 @@ test integrator-leak-growing {an output that grows under negative conductance co
     leak_case add_leak_growing
 } -result {{} 1 1}
 
+# The step moves the charge Cs hold_v onto Cf, so with a gain A the held
+# difference is hold_v k A / (A + 1 + k), where k = Cs / Cf
+proc integrator_held {p} {
+    dict with p {}
+    set gain [expr {$gm1 / $g1 * $gm2 / $g2}]
+    set ratio [expr {$sample_cap / $feedback_cap}]
+    return [expr {$hold_v * $ratio * $gain / ($gain + 1 + $ratio) * 1e3}]
+}
+
 test integrator-leak-none {a stand-in without input conductance holds its output} -body {
+    set p [dict merge [parameters [case two_pole]] [parameters $integrator]]
+    set held [integrator_held $p]
     set figures [run $integrator two_pole]
-    list [expr {[dict get $figures integrator_leak_ppm] < 1}] [expr {[dict get $figures integrator_held_mv] > 90}]
-} -result {1 1}
+    list [expr {[dict get $figures integrator_leak_ppm] < 1}] \
+        [misses $figures [list integrator_held_mv $held [expr {0.001 * $held}]]]
+} -result {1 {}}
+
+# The bench with some of its parameters set to other values
+proc integrator_deck {path values} {
+    global integrator
+    set text [lathe::read_file $integrator]
+    dict for {name value} $values {
+        if {![regsub "$name=\\S+" $text "$name=$value" text]} {
+            error "$integrator has no $name"
+        }
+    }
+    lathe::write_file $path $text
+    return $path
+}
+
+# The bench counts an output that holds less than half of the step as the
+# whole step lost. Cf is set so that the stand-in holds 49 % and 51 % of it,
+# from k = r (A + 1) / (A - r) for a held share r.
+test integrator-held-half {an output that holds just under half of the step is lost, and just over it is not} -body {
+    set base [dict merge [parameters [case two_pole]] [parameters $integrator]]
+    set gain [expr {[dict get $base gm1] / [dict get $base g1] * [dict get $base gm2] / [dict get $base g2]}]
+    set result {}
+    foreach share {0.49 0.51} {
+        set ratio [expr {$share * ($gain + 1) / ($gain - $share)}]
+        set cap [format %.6gp [expr {[dict get $base sample_cap] / $ratio * 1e12}]]
+        set deck [integrator_deck [file join $build integrator_held_$share.sp] [list feedback_cap $cap]]
+        set p [dict merge [parameters [case two_pole]] [parameters $deck]]
+        set held [integrator_held $p]
+        set figures [lathe::simulate::bench $deck [list [case two_pole]] "" $temp $vdd $cload \
+            [file join $build integrator_held_$share]]
+        lappend result [misses $figures [list integrator_held_mv $held [expr {0.001 * $held}]]] \
+            [expr {[dict get $figures integrator_leak_ppm] == 1000000}] \
+            [regexp -line {^integrator: the output holds} \
+                [lathe::read_file [file join $build integrator_held_$share run.log]]]
+    }
+    set result
+} -result {{} 1 1 {} 0 0}
+
+# With the kick left on through the hold, the inputs hold the common mode
+# that they reached after the kick
+test integrator-hold-input-cm {the input common mode read in the hold} -body {
+    set deck [file join $build integrator_kick_held.sp]
+    set text [lathe::read_file $integrator]
+    if {![regsub {(vkick drive vcm dc 0 pwl\(0 0 40u 0 40\.1u \{kick_v\}) 160u \{kick_v\} 160\.1u 0\)} $text {\1)} text]} {
+        error "$integrator has no kick that ends at 160 us"
+    }
+    lathe::write_file $deck $text
+    set p [dict merge [parameters [case two_pole]] [parameters $deck]]
+    set input [lindex [integrator_cm $p] 1]
+    set figures [lathe::simulate::bench $deck [list [case two_pole]] "" $temp $vdd $cload \
+        [file join $build integrator_kick_held]]
+    misses $figures [list integrator_hold_input_cm_mv $input [expr {0.005 * abs($input)}]]
+} -result {}
 
 test integrator-leak-dead {outputs that hold nothing count as the whole step lost} -body {
     set figures [run $integrator dead_outputs]

@@ -112,11 +112,24 @@ test layout-1.5 {a length under the minimum or off the 10 nm grid is refused} -b
     list [refusal [resized m2 8 0.3] input_pair_2] [refusal [resized m2 8 0.355] input_pair_2]
 } -result {{LATHE CONFIG sizing m2 l} {LATHE CONFIG sizing m2 l}}
 
+test layout-1.5.1 {a length one grid step under the minimum is refused, and the minimum is planned} -body {
+    list [refusal [resized m2 8 0.34] input_pair_2] [refusal [resized m2 8 0.35] input_pair_2]
+} -result {{LATHE CONFIG sizing m2 l} planned}
+
 test layout-1.6 {fingers too narrow for three tracks are refused} -body {
     set config [shipped]
     dict set config finger_width_um 1
     refusal $config input_pair_1
 } -result {LATHE CONFIG finger_width_um}
+
+# Three 0.26 um tracks, two 0.2 um gaps and two 0.05 um strip ends take 1.28 um
+test layout-1.6.1 {fingers of 1.28 um take three tracks, and fingers one grid step narrower do not} -body {
+    lmap width {1.27 1.28} {
+        set config [shipped]
+        dict set config finger_width_um $width
+        refusal $config input_pair_1
+    }
+} -result {{LATHE CONFIG finger_width_um} planned}
 
 test layout-1.7 {neighbouring wells keep nwell.2a apart and the ring clear of them} -body {
     set plan [lathe::layout::plan [resized m1 10 0.35] input_pair_1]
@@ -321,6 +334,37 @@ test block-2.3 {capacitors that do not fit over the stack are refused} -body {
     catch {lathe::block::plan $config} message options
     list [lrange [dict get $options -errorcode] 0 1] [string match {*past the row width*} $message]
 } -result {{LATHE LAYOUT} 1}
+
+# The capacitors' right edge in the shipped plan, and the row width
+proc capacitor_reach {config} {
+    set plan [lathe::block::plan $config]
+    set reach 0
+    foreach item [dict get $plan items] {
+        if {[dict get $item type] eq "capacitor"} {
+            set reach [expr {max($reach, [dict get $item x] + [lindex [dict get $item size] 0])}]
+        }
+    }
+    return [list $reach [dict get $plan width]]
+}
+
+# Both halves of cc stand in the row, so a wider cc moves the reach twice as far
+test block-2.3.1 {capacitors that end just inside the row width are planned, and just past it refused} -body {
+    set config [shipped]
+    lassign [capacitor_reach $config] reach width
+    set spare [expr {$width - $reach}]
+    set result [expr {$spare > 0}]
+    foreach step {-0.02 0.02} {
+        set wider $config
+        dict set wider sizing cc w [expr {[dict get $config sizing cc w] + round(($spare / 2 + $step) * 100) / 100.0}]
+        if {[catch {capacitor_reach $wider} found options]} {
+            lappend result [lrange [dict get $options -errorcode] 0 1] [string match {*past the row width*} $found]
+        } else {
+            lassign $found new_reach
+            lappend result planned [expr {$new_reach <= $width && $width - $new_reach < 0.1}]
+        }
+    }
+    set result
+} -result {1 planned 1 {LATHE LAYOUT} 1}
 
 test block-2.4 {a stack is split into pieces that differ by at most one finger} -body {
     list [lathe::block::pieces 140 37] [lathe::block::pieces 30 37] [lathe::block::pieces 7 3]

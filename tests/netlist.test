@@ -48,13 +48,13 @@ proc case {name} {
     return $path
 }
 
-# The error code of writing the netlist of one case, up to the entry it names
+# The error code of writing the netlist of one case, without the case's path
 proc refusal {name} {
     if {![catch {lathe::netlist::ota [lathe::config::load [case $name]]} message options]} {
         return "written"
     }
     set code [dict get $options -errorcode]
-    if {[lindex $code 1] eq "CONFIG"} {
+    if {[lindex $code 1] eq "CONFIG" && [string match *.tcl [lindex $code 2]]} {
         set code [lreplace $code 2 2]
     }
     return $code
@@ -133,6 +133,28 @@ test netlist-refuse-5 {a top-level entry of NaN} -body {
 test netlist-refuse-6 {a kit that is not installed} -body {
     refusal nokit
 } -result {LATHE KIT nokit}
+
+test netlist-refuse-7 {no fingers is refused, and one finger is written} -body {
+    list [refusal zero_fingers] [refusal one_finger]
+} -result {{LATHE CONFIG sizing m5 fingers} written}
+
+test netlist-refuse-8 {a negative length is refused} -body {
+    refusal negative_length
+} -result {LATHE CONFIG sizing rc l}
+
+test netlist-refuse-9 {a fractional finger or unit count is refused} -body {
+    list [refusal fractional_fingers] [refusal fractional_units]
+} -result {{LATHE CONFIG sizing m7 fingers} {LATHE CONFIG sizing cc units}}
+
+test netlist-refuse-10 {a length one grid step under the minimum is refused, and the minimum is written} -body {
+    list [refusal short_length] [refusal minimum_length]
+} -result {{LATHE CONFIG sizing m5 l} written}
+
+test netlist-refuse-11 {a configuration that is not a Tcl dict is refused with its name} -body {
+    set path [file join $cases not_a_dict.tcl]
+    catch {lathe::config::load $path} message options
+    list [dict get $options -errorcode] [string match "$path is not a Tcl dict" $message]
+} -result [list [list LATHE CONFIG [file join $cases not_a_dict.tcl]] 1]
 
 # the written netlist
 test netlist-file-1 {the first line names lathe-body and the configuration} -body {

@@ -77,6 +77,15 @@ proc errors {lines} {
     return [lsearch -all -inline $lines {Error: *}]
 }
 
+# Contact, side and width in um of the gap that a line names
+proc gap {line} {
+    if {![regexp {the (\S+) row on the (\S+) side has a gap from [xy] = (\S+) to (\S+) um} $line \
+            -> contact side from to]} {
+        return {}
+    }
+    return [list $contact $side [format %.3f [expr {$to - $from}]]]
+}
+
 test rings-1.1 {a whole ring passes} -body {
     lassign [check whole [case whole] whole {input_pair_1 M1}] status lines
     list $status [verdicts $lines] [regexp {pass: 2 devices in } [lindex $lines 0]]
@@ -142,6 +151,22 @@ test rings-2.4 {a top cell that the layout does not hold fails} -body {
     check no_cell [case whole] integrator_ota {input_pair_1 M1}
 } -result [list 1 [list "Error: rings: layout [file join $scratch cases whole.gds] has no cell integrator_ota"]]
 
+test rings-2.5 {a pair name without a prefix fails} -body {
+    check odd_pairs [case whole] whole {input_pair_1 M1 input_pair_2}
+} -result {1 {{Error: rings: RINGS_PAIRS is not a list of distinct pair names, each with an instance prefix: input_pair_1 M1 input_pair_2}}}
+
+test rings-2.6 {a repeated pair name fails} -body {
+    check repeated_pair [case whole] whole {input_pair_1 M1 input_pair_1 M2}
+} -result {1 {{Error: rings: RINGS_PAIRS is not a list of distinct pair names, each with an instance prefix: input_pair_1 M1 input_pair_1 M2}}}
+
+test rings-2.7 {an empty list of pairs fails} -body {
+    check no_pairs [case whole] whole {}
+} -result {1 {{Error: rings: RINGS_PAIRS is not set}}}
+
+test rings-2.8 {a list of pairs that is not a Tcl list fails} -body {
+    check garbled_pairs [case whole] whole "input_pair_1 \{M1"
+} -result [list 1 [list "Error: rings: RINGS_PAIRS is not a list of distinct pair names, each with an instance prefix: input_pair_1 \{M1"]]
+
 test rings-3.1 {today's input pairs have whole rings} -body {
     set result {}
     foreach number {1 2} {
@@ -151,5 +176,75 @@ test rings-3.1 {today's input pairs have whole rings} -body {
     }
     set result
 } -result {0 {input_pair_1 pass} 1 0 {input_pair_2 pass} 1}
+
+test rings-4.1 {a ring whose outer edge is just inside the reach passes} -body {
+    lassign [check reach_inside [case reach_inside] reach_inside {input_pair_1 M1}] status lines
+    list $status [verdicts $lines] [errors $lines]
+} -result {0 {input_pair_1 pass} {}}
+
+test rings-4.2 {a ring whose inner edge is just past the reach fails} -body {
+    check reach_past [case reach_past] reach_past {input_pair_1 M1}
+} -result {1 {{rings: input_pair_1 fail: no guard ring within 2.0 um of the devices} {Error: rings: no whole guard ring around input_pair_1}}}
+
+test rings-4.3 {a band that crosses the reach with its cuts inside passes} -body {
+    lassign [check reach_band_right [case reach_band_right] reach_band_right {input_pair_1 M1}] status lines
+    list $status [verdicts $lines] [errors $lines]
+} -result {0 {input_pair_1 pass} {}}
+
+test rings-4.4 {cuts that cross the reach on the right side fail} -body {
+    check reach_cuts_right [case reach_cuts_right] reach_cuts_right {input_pair_1 M1}
+} -result {1 {{rings: input_pair_1 fail: no psc row on the right side, no mcon row on the right side} {Error: rings: no whole guard ring around input_pair_1}}}
+
+test rings-4.5 {cuts that cross the reach on the bottom side fail} -body {
+    check reach_cuts_bottom [case reach_cuts_bottom] reach_cuts_bottom {input_pair_1 M1}
+} -result {1 {{rings: input_pair_1 fail: no psc row on the bottom side, no mcon row on the bottom side} {Error: rings: no whole guard ring around input_pair_1}}}
+
+test rings-4.6 {cuts past the reach on the top side fail although the band crosses it} -body {
+    check reach_cuts_beyond_top [case reach_cuts_beyond_top] reach_cuts_beyond_top {input_pair_1 M1}
+} -result {1 {{rings: input_pair_1 fail: no psc row on the top side, no mcon row on the top side} {Error: rings: no whole guard ring around input_pair_1}}}
+
+test rings-5.1 {a space between psc cuts just inside the contact gap passes} -body {
+    lassign [check psc_space_inside [case psc_space_inside] psc_space_inside {input_pair_1 M1}] status lines
+    list $status [verdicts $lines] [errors $lines]
+} -result {0 {input_pair_1 pass} {}}
+
+test rings-5.2 {a space between psc cuts just past the contact gap fails} -body {
+    lassign [check psc_space_past [case psc_space_past] psc_space_past {input_pair_1 M1}] status lines
+    list $status [verdicts $lines] [gap [lindex $lines 0]]
+} -result {1 {input_pair_1 fail} {psc bottom 0.255}}
+
+test rings-5.3 {of two psc spaces, the wider one before the other fails} -body {
+    lassign [check psc_spaces_wider_first [case psc_spaces_wider_first] psc_spaces_wider_first \
+        {input_pair_1 M1}] status lines
+    list $status [verdicts $lines] [gap [lindex $lines 0]]
+} -result {1 {input_pair_1 fail} {psc bottom 0.255}}
+
+test rings-5.4 {of two psc spaces, the wider one after the other fails} -body {
+    lassign [check psc_spaces_wider_last [case psc_spaces_wider_last] psc_spaces_wider_last \
+        {input_pair_1 M1}] status lines
+    list $status [verdicts $lines] [gap [lindex $lines 0]]
+} -result {1 {input_pair_1 fail} {psc bottom 0.255}}
+
+test rings-5.5 {a space between mcon cuts just inside the contact gap passes} -body {
+    lassign [check mcon_space_inside [case mcon_space_inside] mcon_space_inside {input_pair_1 M1}] status lines
+    list $status [verdicts $lines] [errors $lines]
+} -result {0 {input_pair_1 pass} {}}
+
+test rings-5.6 {a space between mcon cuts just past the contact gap fails} -body {
+    lassign [check mcon_space_past [case mcon_space_past] mcon_space_past {input_pair_1 M1}] status lines
+    list $status [verdicts $lines] [gap [lindex $lines 0]]
+} -result {1 {input_pair_1 fail} {mcon right 0.255}}
+
+test rings-5.7 {of two mcon spaces, the wider one before the other fails} -body {
+    lassign [check mcon_spaces_wider_first [case mcon_spaces_wider_first] mcon_spaces_wider_first \
+        {input_pair_1 M1}] status lines
+    list $status [verdicts $lines] [gap [lindex $lines 0]]
+} -result {1 {input_pair_1 fail} {mcon right 0.255}}
+
+test rings-5.8 {of two mcon spaces, the wider one after the other fails} -body {
+    lassign [check mcon_spaces_wider_last [case mcon_spaces_wider_last] mcon_spaces_wider_last \
+        {input_pair_1 M1}] status lines
+    list $status [verdicts $lines] [gap [lindex $lines 0]]
+} -result {1 {input_pair_1 fail} {mcon right 0.255}}
 
 cleanupTests

@@ -266,7 +266,9 @@ proc lathe::layout::plan {config pair} {
     set gate_far [expr {$w / 2.0 + $gate_contact + $strip_half}]
     set gate_rows [list [list [expr {$centre + $gate_near}] [expr {$centre + $gate_far}]] \
         [list [expr {$centre - $gate_far}] [expr {$centre - $gate_near}]]]
-    set track [expr {min($track_max, floor(($w - 2 * $strip_end - 2 * $track_gap) / 3 * 200) / 200.0)}]
+    # Round a track that fills its room exactly up before the floor, or 1.28 um
+    # fingers come out one grid step short of three 0.26 um tracks
+    set track [expr {min($track_max, floor(($w - 2 * $strip_end - 2 * $track_gap) / 3 * 200 + 1e-6) / 200.0)}]
     if {$track < $via} {
         lathe::fail [list CONFIG finger_width_um] "fingers of $w um leave no room for three tracks of $via um"
     }

@@ -151,8 +151,8 @@ proc rings::shapes {cell wanted} {
     return $shapes
 }
 
-# Rectangles around the devices
-proc rings::layer {shapes types window bounds} {
+# Rectangles around the devices, clipped to the window unless clip is 0
+proc rings::layer {shapes types window bounds {clip 1}} {
     lassign $window left bottom right top
     lassign $bounds x1 y1 x2 y2
     set rects {}
@@ -164,6 +164,10 @@ proc rings::layer {shapes types window bounds} {
             lassign $rect from_x from_y to_x to_y
             if {$to_x <= $left || $from_x >= $right || $to_y <= $bottom || $from_y >= $top
                     || ($from_x >= $x1 && $to_x <= $x2 && $from_y >= $y1 && $to_y <= $y2)} {
+                continue
+            }
+            if {!$clip} {
+                lappend rects $rect
                 continue
             }
             lappend rects [list [expr {max($from_x, $left)}] [expr {max($from_y, $bottom)}] \
@@ -347,9 +351,14 @@ proc rings::faults {shapes bounds} {
     set window [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
         [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
 
+    # Contacts are not clipped, so that side_gap drops a row whose cuts cross
+    # the reach. A clipped cut would count as a sliver at the reach.
     set layers [dict create]
-    foreach {name pattern} [concat $bands $contacts] {
+    foreach {name pattern} $bands {
         dict set layers $name [layer $shapes [types $pattern] $window $bounds]
+    }
+    foreach {name pattern} $contacts {
+        dict set layers $name [layer $shapes [types $pattern] $window $bounds 0]
     }
     if {[lsort -unique [lmap rects [dict values $layers] {llength $rects}]] eq "0"} {
         return [list "no guard ring within $reach um of the devices"]

@@ -140,12 +140,18 @@ proc lathe::tables::read_sweep {path count} {
     if {![file readable $path]} {
         lathe::fail [list TABLE FILE $path] "ngspice wrote no $path"
     }
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set numbers "^\\s*(?:$number\\s+)*$number\\s*\$"
     set channel [open $path r]
     set header [gets $channel]
     set rows {}
     while {[gets $channel line] >= 0} {
         if {[string trim $line] eq ""} {
             continue
+        }
+        if {![regexp $numbers $line]} {
+            close $channel
+            lathe::fail [list TABLE FILE $path] "$path: a line that is not all numbers: '[string range $line 0 60]'"
         }
         if {[llength $line] != $count + 1} {
             close $channel
@@ -154,6 +160,9 @@ proc lathe::tables::read_sweep {path count} {
         lappend rows $line
     }
     close $channel
+    if {![llength $rows]} {
+        lathe::fail [list TABLE FILE $path] "$path holds no rows"
+    }
     return $rows
 }
 

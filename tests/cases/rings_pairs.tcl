@@ -36,15 +36,48 @@ proc halves {prefix} {
     return [list $left $bottom $right $top]
 }
 
-# Substrate ring 0.2 um outside bounds, drawn as in the layout step. A gap
-# takes one contact pitch out of one contact strip in the middle of a side.
-proc ring {bounds {gap {}}} {
+# A strip drawn as squares of one cut each, a pitch apart, with the given
+# spaces in the middle. Magic centres the cuts of a larger contact area, which
+# would move the spaces. The last square may run past the strip end by less
+# than a cut, so that the row still covers the bounds.
+proc cuts {contact side strip spaces} {
+    lassign $strip from_x from_y to_x to_y
+    set size 0.17
+    set space [dict get {psc 0.17 mcon 0.19} $contact]
+    if {$side in {bottom top}} {
+        lassign [list $from_x $to_x] start end
+    } else {
+        lassign [list $from_y $to_y] start end
+    }
+    set middle [expr {($start + $end) / 2}]
+
+    set position $start
+    while {$position < $end} {
+        if {$side in {bottom top}} {
+            rect $contact $position $from_y [expr {$position + $size}] $to_y
+        } else {
+            rect $contact $from_x $position $to_x [expr {$position + $size}]
+        }
+        set step $space
+        if {$position >= $middle && [llength $spaces]} {
+            set spaces [lassign $spaces step]
+        }
+        set position [expr {$position + $size + $step}]
+    }
+}
+
+# Substrate ring outside bounds, by default 0.2 um as in the layout step, or
+# by distances in the order of bounds. A gap takes one contact pitch out of one
+# contact strip in the middle of a side. A gap that also gives spaces draws
+# that strip as single cuts instead, with those spaces in the middle.
+proc ring {bounds {gap {}} {distances {0.2 0.2 0.2 0.2}}} {
     lassign $bounds left bottom right top
+    lassign $distances to_left to_bottom to_right to_top
     set band 0.34
-    set x1 [expr {$left - 0.2 - $band}]
-    set y1 [expr {$bottom - 0.2 - $band}]
-    set x2 [expr {$right + 0.2 + $band}]
-    set y2 [expr {$top + 0.2 + $band}]
+    set x1 [expr {$left - $to_left - $band}]
+    set y1 [expr {$bottom - $to_bottom - $band}]
+    set x2 [expr {$right + $to_right + $band}]
+    set y2 [expr {$top + $to_top + $band}]
     foreach layer {psd li m1} {
         rect $layer $x1 $y1 $x2 [expr {$y1 + $band}]
         rect $layer $x1 [expr {$y2 - $band}] $x2 $y2
@@ -62,8 +95,12 @@ proc ring {bounds {gap {}}} {
     foreach contact {psc mcon} {
         dict for {side strip} $strips {
             lassign $strip from_x from_y to_x to_y
-            if {$gap ne [list $contact $side]} {
+            if {[lrange $gap 0 1] ne [list $contact $side]} {
                 rect $contact $from_x $from_y $to_x $to_y
+                continue
+            }
+            if {[llength $gap] > 2} {
+                cuts $contact $side $strip [lrange $gap 2 end]
                 continue
             }
             set pitch [dict get {psc 0.34 mcon 0.36} $contact]
@@ -84,6 +121,37 @@ proc draw {} {
     foreach {cell gap} {whole {} contact_gap {psc bottom} mcon_gap {mcon right}} {
         start $cell
         ring [halves M1] $gap
+        gds write $cell
+    }
+
+    # Cut spaces around the contact gap limit, read back as drawn
+    foreach {cell gap} {
+        psc_space_inside {psc bottom 0.245}
+        psc_space_past {psc bottom 0.255}
+        psc_spaces_wider_first {psc bottom 0.255 0.245}
+        psc_spaces_wider_last {psc bottom 0.245 0.255}
+        mcon_space_inside {mcon right 0.245}
+        mcon_space_past {mcon right 0.255}
+        mcon_spaces_wider_first {mcon right 0.255 0.245}
+        mcon_spaces_wider_last {mcon right 0.245 0.255}
+    } {
+        start $cell
+        ring [halves M1] $gap
+        gds write $cell
+    }
+
+    # Rings around the reach. The cuts of a side lie 0.085 to 0.255 um
+    # past the distance of its band.
+    foreach {cell distances} {
+        reach_inside {1.61 1.61 1.61 1.61}
+        reach_past {2.05 2.05 2.05 2.05}
+        reach_band_right {0.2 0.2 1.72 0.2}
+        reach_cuts_right {0.2 0.2 1.9 0.2}
+        reach_cuts_bottom {0.2 1.9 0.2 0.2}
+        reach_cuts_beyond_top {0.2 0.2 0.2 1.95}
+    } {
+        start $cell
+        ring [halves M1] {} $distances
         gds write $cell
     }
 

@@ -1,0 +1,28 @@
+* Common-mode loops, loop 1 crossing 0 dB just above 100 MHz
+.subckt integrator_ota_cm_open vdd vss inp inn outp outn vcm ibias err1 gate1 err2 gate2
+* Loop 1 has its poles at 1 MHz and 10 GHz and a gain of 102, so it crosses
+* 0 dB near 102 MHz.
+.param gma1=10.2m ra1=1k ca1=159.15p gmb1=10m rb1=1k cb1=7.958f cg1=7.958f
+.param gma2=100u ra2=1meg ca2=159.15p gmb2=10u rb2=1meg cb2=39.79f cg2=39.79f
+rbias ibias vss 600k
+routp outp vcm 1meg
+routn outn vcm 1meg
+
+* loop 1: the gate drives node a1, and node a1 drives the error node
+cgate1 gate1 vss {cg1}
+ga1 a1 vss gate1 vss {gma1}
+ra1 a1 vss {ra1}
+ca1 a1 vss {ca1}
+gb1 vss err1 a1 vss {gmb1}
+rb1 err1 vss {rb1}
+cb1 err1 vss {cb1}
+
+* loop 2
+cgate2 gate2 vss {cg2}
+ga2 a2 vss gate2 vss {gma2}
+ra2 a2 vss {ra2}
+ca2 a2 vss {ca2}
+gb2 vss err2 a2 vss {gmb2}
+rb2 err2 vss {rb2}
+cb2 err2 vss {cb2}
+.ends integrator_ota_cm_open

@@ -1,0 +1,2 @@
+# Test case: the shipped configuration with m5 at the minimum length
+sizing {m5 {l 0.35}}

@@ -1,0 +1,2 @@
+# Test case: the shipped configuration with a negative length for the resistor rc
+sizing {rc {l -35}}

@@ -1,0 +1,2 @@
+# Test case: the shipped configuration with one finger on m5
+sizing {m5 {fingers 1}}
