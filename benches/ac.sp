@@ -4,6 +4,14 @@ Integrator OTA open-loop response with a DC servo, latch transients and noise
 * the integrator's output swing
 .param output_offset=0
 
+* Keep the operating point of each ac sweep, and start its search from the
+* balanced state. It then takes about 20 iterations in place of the 260 of
+* gmin stepping. The control section tightens the tolerances for it, so that
+* it ends where gmin stepping did (doc/design.rst, Cost of the benches).
+.option keepopinfo
+.nodeset v(outp)={vdd*vcm_ratio+output_offset} v(outn)={vdd*vcm_ratio-output_offset}
++ v(xdut.n1a)={vdd*vcm_ratio} v(xdut.n1b)={vdd*vcm_ratio}
+
 * supplies; the reference current has its own source so that both are counted
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vss vss 0 0
@@ -56,8 +64,12 @@ xdut vdd vss inp inn outp outn vcm ibias integrator_ota
 .control
 set num_threads=1
 
-* operating point
-op
+* tight tolerances for the operating points
+option reltol=1e-7 vntol=1e-10 abstol=1e-16
+
+* differential response, with its operating point kept in plot op1
+ac dec 20 1 100meg
+setplot op1
 set vdd_v = "$&v(vdd)"
 let x = -(i(vdd) + i(vref)) * 1e6
 set idd = "$&x"
@@ -75,8 +87,8 @@ set cm_error = "$&x"
 let x = ($vdd_v - v(ibias) - 4 * boltz * (v(celsius) + 273.15) / echarge) * 1e3
 set ibias_headroom = "$&x"
 
-* differential response, and each stage on its own through n1a and n1b
-ac dec 20 1 100meg
+* differential gain, and each stage on its own through n1a and n1b
+setplot ac1
 let a = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let stage1 = real((v(xdut.n1a) - v(xdut.n1b)) / (v(inp) - v(inn)))
 let stage2 = real((v(outp) - v(outn)) / (v(xdut.n1a) - v(xdut.n1b)))
@@ -117,13 +129,15 @@ noise v(outp, outn) vd lin 1 1k 1k
 let x = inoise_spectrum * 1e9
 set noise = "$&x"
 
-* Start-up, then a kick of each sign through resistive feedback, in one run.
+* Start-up, then a kick of each sign through resistive feedback, in one run
+* with ngspice's default tolerances.
 * Keep the maximum step at 1 us. With 4 us the supply ramp of one mismatch
 * sample at sf, -30 C, 0.55 V ended in a false latch beyond the rails.
 alter @lsa[inductance] = 1e-6
 alter @lsb[inductance] = 1e-6
 alter @cfa[capacitance] = 1e-18
 alter @cfb[capacitance] = 1e-18
+option reltol=1e-3 vntol=1e-6 abstol=1e-12
 tran 0.5u 300u 0 1u
 let d = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2 - v(vcm)

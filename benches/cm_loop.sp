@@ -1,6 +1,10 @@
 Common-mode loops of the integrator OTA, each opened at the gate of its MN
 .param vcm_ratio=0.5 ibias_ua=0.5
 
+* Start each operating point from balanced outputs, with the tolerances that
+* the control section tightens (doc/design.rst, Cost of the benches)
+.nodeset v(outp)={vdd*vcm_ratio} v(outn)={vdd*vcm_ratio}
+
 * supplies and the differential operating point of the ac bench
 vdd vdd 0 dc {vdd}
 vss vss 0 0
@@ -28,7 +32,7 @@ xdut vdd vss ip in outp outn vcm ibias err1 gate1 err2 gate2 integrator_ota_cm_o
 
 .control
 set num_threads=1
-op
+option reltol=1e-7 vntol=1e-10 abstol=1e-16
 
 * each loop by voltage and then current injection; a loop with no crossing,
 * or of the wrong sign at 1 Hz, has no margin

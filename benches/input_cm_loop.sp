@@ -2,6 +2,11 @@ Common-mode path that the integrator's capacitors close through the inputs
 .param vcm_ratio=0.5 ibias_ua=0.5
 .param sample_cap=2p feedback_cap=2p
 
+* Start each operating point from the balanced state, with the tolerances
+* that the control section tightens (doc/design.rst, Cost of the benches)
+.nodeset v(outp)={vdd*vcm_ratio} v(outn)={vdd*vcm_ratio}
++ v(xdut.n1a)={vdd*vcm_ratio} v(xdut.n1b)={vdd*vcm_ratio}
+
 * supplies
 vdd vdd 0 dc {vdd}
 vss vss 0 0
@@ -34,7 +39,7 @@ xdut vdd vss inp inn outp outn vcm ibias integrator_ota
 
 .control
 set num_threads=1
-op
+option reltol=1e-7 vntol=1e-10 abstol=1e-16
 
 alter vinja acmag=1
 ac dec 20 1 10meg

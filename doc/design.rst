@@ -906,6 +906,42 @@ Cost of one run on the extracted block of 0a93640 at tt, 27 C, 0.6 V, each re-ru
 
 Every figure of the two runs agrees within its resolution. The figures of the operating point, the ac sweeps and the noise are the same to all printed digits. startup_cm_error_mv moved from 4.77509 to 4.7751 mV, and startup_v, kick_plus_v and kick_minus_v, which sit within 3 nV of zero, stay within 3 nV of zero. slew_v_us moved from 0.113604 to 0.113594 V/us (0.01 %) and rise_20_80_us from 0.528149 to 0.528197 us, with step_initial_v within 0.4 nV of zero and step_final_v and step_cm_error_mv unchanged.
 
+ngspice finds a new operating point for every ac and noise analysis. On the extracted block the direct iteration from ngspice's starting point fails at most points, and gmin stepping then takes about 260 iterations, each as costly as a time step. The ac bench found four operating points, the loop bench five and the input loop bench three, and the op at the head of each loop bench was read by nothing.
+
+The benches now set the outputs, at vcm and output_offset from it, and n1a and n1b, at vcm, with a .nodeset. The loop bench sets only the outputs, because its stand-ins have no n1a. The ac bench reads its operating point from its first ac sweep with the option keepopinfo in place of a separate op, and the two loop benches lost their bare op. From the nodeset the direct iteration converges in about 20 iterations. With ngspice's default tolerances it stopped early, though. At ff, -30 C, 0.55 V it ended 13 uV from gmin stepping's point on n1a, which moved cm_error_mv by 0.6 %. The control sections therefore set reltol to 1e-7, vntol to 1e-10 V and abstol to 1e-16 A for the operating points, and the ac bench puts ngspice's defaults back before its transient. The point then lies within 2 nV of the one that gmin stepping finds.
+
+Two other ways were tried and left out. Skipping the direct iteration (option noopiter) saved about a quarter of the iterations on the block, but on the two_pole stand-in of the input loop bench gmin stepping then ended 14 mV from vcm, away from the balanced point of the hand calculation, and input-cm-past failed. KLU in place of Sparse gave 0.005 nV/rtHz in place of 293 nV/rtHz from the noise analysis.
+
+Cost of one run on the extracted block of aeb601f at tt, 27 C, 0.6 V, each re-run three times on one core of an otherwise quiet machine, with signoff's start-up file (median of the three). This machine is slower than the one of the table above. Its spec stage took 50.2 min in the CI run of aeb601f, before this change, against 27.6 min in the run of 3d43ef9 with the same runs (see CI budget).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Iterations before
+     - Iterations after
+     - Before (s)
+     - After (s)
+   * - ac
+     - 1972
+     - 992
+     - 13.3
+     - 9.0
+   * - cm_loop
+     - 1300
+     - 88
+     - 8.8
+     - 4.4
+   * - input_cm_loop
+     - 780
+     - 42
+     - 5.9
+     - 2.9
+
+The transient now takes most of the ac bench's iterations. The step and integrator benches find only the operating point of their transients, where the tolerances cannot be tightened alone, and keep their decks.
+
+A whole sign-off of the changed benches (`signoff run -j 6` on the extracted block of aeb601f) was compared with the CI run of aeb601f. Every one of the 1756 figures lies within 5e-5 of its old value, and all but the input currents within 1e-5, with the same verdict on every row. The largest difference is input_current_na at ff, 27 C, 0.65 V, 0.0290781 against 0.0290794 nA. startup_v, kick_plus_v and kick_minus_v, which sit within 10 nV of zero at tt, 27 C, 0.6 V, stay within 10 nV of zero. The three faults were still caught.
+
 CI budget
 ---------
 

@@ -895,9 +895,9 @@ proc branch_deck {netlist path} {
         {echo "branch_sum_ua = $branch_sum"}
 
     set deck [split [lathe::read_file $ac] \n]
-    set op [lsearch -exact $deck op]
+    set op [lsearch -exact $deck "setplot op1"]
     if {$op < 0} {
-        error "$ac has no op line"
+        error "$ac never turns to its operating point"
     }
     lathe::write_file $path [join [linsert $deck [expr {$op + 1}] {*}$lines] \n]
     return [expr {[llength $lines] - 4}]
