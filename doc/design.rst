@@ -945,37 +945,45 @@ A whole sign-off of the changed benches (`signoff run -j 6` on the extracted blo
 CI budget
 ---------
 
-CI runs on two cores. The figures below come from .ci/run on a clean clone of main at commit 3d43ef9, held to two cores by taskset with an empty HOME on an otherwise quiet machine. It took 37 min 43 s and ended SIGNOFF OPEN, with every failure on signoff/pending. The times of the first parts are read from the times of the files that each part wrote.
+CI runs on two cores. The figures below come from .ci/run on clean clones of main, held to two cores by taskset with an empty HOME on an otherwise quiet machine. The run of a9ec732 took 57 min 24 s and the run of 3d43ef9 37 min 43 s. Both ended SIGNOFF OPEN, with every failure on signoff/pending. The two ran on different machines, and the machine of a9ec732 is the slower one. There the run of aeb601f, with the old benches, took 68 min. The times of the first parts are read from the times of the files that each part wrote. The spec time is signoff's own, which overlaps the checks of the layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Runs
-     - Two cores
+     - 3d43ef9
+     - a9ec732
    * - device tables (make -j 2 tables)
      - 5 sections
      - 1.0 min
+     - 1.8 min
    * - netlist, layout script, Magic, and the guard-ring check
      - 3 Magic runs
      - 0.3 min
+     - 0.4 min
    * - tests (make test)
-     - 133 cases
+     - 133 cases, then 194
      - 1.3 min
+     - 2.8 min
    * - DRC, LVS, extraction and LEF of four cells
      - 4 cells
      - 1.2 min
+     - 1.1 min
    * - spec rows on the extracted layout
      - 365 ac, 45 each of step, cm_loop, input_cm_loop and integrator
      - 27.6 min
+     - 42.0 min
    * - faults, one core each
      - cc_fifth runs 45 ac, the others Magic and LVS
      - 7.5 min
+     - 10.3 min
    * - total
      -
      - 37.7 min
+     - 57.4 min
 
-The ac bench carries 120 more runs than before, for the mismatch rows at ss, sf and fs, and the spec stage still fell from 29.8 to 27.6 min against the two-core run of 0a93640, because each run costs less (see Cost of the benches). That leaves 22 minutes of the 60-minute limit for the sizing step's two faults, the prediction check and the later blocks. A run with the other cores busy took 57 min 48 s before this revision, so a busy machine may cost a third more.
+On the slower machine the spec stage fell from 50.2 min for aeb601f to 42.0 min, because the operating points cost less (see Cost of the benches). The faults fell only from 11.4 to 10.3 min, because cc_fifth runs its 45 ac runs on one core while the other waits. make test also runs its six files one after another on one core. That leaves less than 3 minutes of the 60-minute limit on this machine for the sizing step's two faults, the prediction check and the later blocks. The run of 3d43ef9 left 22 minutes on its machine.
 
 Input wells
 -----------
