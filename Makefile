@@ -14,19 +14,23 @@ TABLES = $(addprefix $(BUILD)/tables/,$(addsuffix .tbl,$(SECTIONS)))
 # Input pairs of the guard-ring check: cell and the prefix of its devices
 RING_PAIRS = input_pair_1 M1 input_pair_2 M2
 
-.PHONY: all tables netlist layout magic window check-rings test signoff clean
-all: tables netlist magic
+.PHONY: all tables size netlist layout magic window check-rings test signoff clean
+all: tables size netlist magic
 
 tables: $(TABLES)
 $(BUILD)/tables/%.tbl: $(CONFIG) lib/lathe/tables.tcl lib/lathe/common.tcl
 	$(TOOL) tables $(CONFIG) -build $(BUILD) -section $*
 
+size: $(OUT)/sizing.tcl
+$(OUT)/sizing.tcl: $(CONFIG) $(TABLES) $(LIBRARY)
+	$(TOOL) size $(CONFIG) -build $(BUILD)
+
 netlist: $(OUT)/$(CELL).spice
-$(OUT)/$(CELL).spice: $(CONFIG) $(LIBRARY)
+$(OUT)/$(CELL).spice: $(OUT)/sizing.tcl $(LIBRARY)
 	$(TOOL) netlist $(CONFIG) -build $(BUILD)
 
 layout: $(OUT)/draw.tcl
-$(OUT)/draw.tcl: $(CONFIG) $(LIBRARY)
+$(OUT)/draw.tcl: $(OUT)/sizing.tcl $(LIBRARY)
 	$(TOOL) layout $(CONFIG) -build $(BUILD)
 
 magic: $(OUT)/$(CELL).gds

@@ -1,7 +1,7 @@
 Integrator OTA: design of the first cut
 =======================================
 
-The integrator OTA is the two-stage, pseudo-differential, bulk-driven amplifier of "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), moved to nfet_01v8_lvt and pfet_01v8_lvt of sky130A. It runs from 0.55 to 0.65 V between -30 and 70 C and drives 5 pF on each output. The configuration is configs/modulator_integrator.tcl, and its cell is integrator_ota. This document gives the circuit, the starting sizing with its hand calculation, the mismatch design, the study of the bias revision, the layout, the figures of the extracted layout, the output swing, the cost of the benches and the CI budget, the input wells and the integrator's leak.
+The integrator OTA is the two-stage, pseudo-differential, bulk-driven amplifier of "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), moved to nfet_01v8_lvt and pfet_01v8_lvt of sky130A. It runs from 0.55 to 0.65 V between -30 and 70 C and drives 5 pF on each output. The configuration is configs/modulator_integrator.tcl, and its cell is integrator_ota. This document gives the circuit, the starting sizing with its hand calculation, the sizing step, the mismatch design, the study of the bias revision, the layout, the figures of the extracted layout, the output swing, the cost of the benches and the CI budget, the input wells and the integrator's leak.
 
 Circuit
 -------
@@ -55,7 +55,7 @@ Ports
 Starting sizing
 ---------------
 
-The sizes are a starting sizing, chosen from the window study with the calculation below and revised for mismatch (see Mismatch). The sizing step (lathe-body:size) is not built yet. Every transistor is drawn in fingers of W = 2 um with the junction geometry of Magic's generator, one instance for each finger.
+The starting sizing was chosen from the window study with the calculation below and revised for mismatch (see Mismatch). It is now the test case tests/cases/starting_sizing.tcl, and the block is sized by lathe-body size (see Sizing step), whose sizing differs from it only in Cc and Rc. Every transistor is drawn in fingers of W = 2 um with the junction geometry of Magic's generator, one instance for each finger. The currents come from the operating point of the hand calculation below. Those of MF1 and MQ1 follow from the current of M3F and the ratio of the mirror.
 
 .. list-table::
    :header-rows: 1
@@ -67,14 +67,14 @@ The sizes are a starting sizing, chosen from the window study with the calculati
      - Current at tt, 27 C, 0.6 V
    * - input, stage 1
      - M1a, M1b
-     - 30 each
+     - 26 each
      - 2
-     - 0.67 uA each
+     - 0.655 uA each
    * - self-cascode, stage 1
      - M5, M7
      - 6 each
      - 2
-     - 64 nA each branch
+     - 72 nA each branch
    * - load on ibias, stage 1
      - M3a, M3b
      - 8 each
@@ -84,17 +84,17 @@ The sizes are a starting sizing, chosen from the window study with the calculati
      - M3Fa, M3Fb
      - 22 each
      - 4
-     - 0.54 uA each
+     - 0.53 uA each
    * - feedforward copy of M1
      - MF1a, MF1b
      - 4 each
      - 2
-     - 87 nA each
+     - 97 nA each
    * - feedforward diode, stage 1
      - MQ1
-     - 7
+     - 8
      - 4
-     - 0.17 uA
+     - 0.19 uA
    * - input, stage 2
      - M2a, M2b
      - 56 each
@@ -171,19 +171,131 @@ Both common-mode loops share the reference branch MR and MD, and their other dev
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-The figures below use one finger's small-signal parameters from an ngspice operating point at tt, 27 C and 0.6 V, multiplied by the finger count. The operating point is that of the first starting sizing, before the common-mode feedforward, with Cc of one 30 x 30 um unit. Its stage-1 currents differ from this sizing's by at most 3 %, and its stage-2 current is 9 % lower.
+The figures below are small-signal values from one ngspice operating point of the starting sizing at tt, 27 C and 0.6 V, with 0.5 uA into ibias and 5 pF on each output. The deck holds the outputs at vcm with the DC servo of benches/ac.sp, keeps its node sets and tolerances, and runs an op only. Each device's value is the sum over its fingers. The arithmetic is carried out on the unrounded values, and the results are given to three significant figures.
 
-The nfet loads carry 30/20 and 140/20 of the 0.5 uA reference, which is 0.75 and 3.5 uA. The pfets of stage 1 have 26 squares in M1 and 3 squares in the series pair M5 and M7, so their density is 0.74 uA / 29 = 25 nA per square. Stage 2 has 112 squares in M2 and 28 in M6 and M8, so its density is 3.44 uA / 140 = 25 nA per square. The window study gives 14.5 to 28.1 nA per square at L = 2 um and 17.9 to 31.2 nA per square at L = 1 um, so both densities lie inside. Stage 1 sits 10 % below its ceiling, and at sf, -30 C and 0.55 V its loop drives vbp1 to within 20 mV of vss.
+Stage 1 has gmb1 = 4.06 uS and gds1 = 0.178 uS, with 0.655 uA in M1. Its loads have gds3 = 0.0463 uS and gds3F = 0.125 uS. The forward-biased wells of M2a, MF2a, M5b and MS1a add only gwell = 0.739 nS on n1a, so
 
-Stage 1 has gmb1 = 4.09 uS, gds1 = 0.183 uS and gds3 = 0.173 uS, so G1 = 0.356 uS. M5 has gm5 = 1.40 uS, gmb5 = 0.479 uS and gds5 = 0.025 uS, and M7 in triode at 29 mV has gds7 = 1.80 uS. Then
+    G1 = gds1 + gds3 + gds3F + gwell = 0.178 + 0.0463 + 0.125 + 0.000739 = 0.350 uS
 
-    alpha = (gmb5 - gds5) / (gm5 + gmb5 + gds5 + gds7) = 0.454 / 3.70 = 0.123
-    beta = alpha gds7 / G1 = 0.62
-    A1 = gmb1 / ((1 - beta) G1) = 30.2, or 29.6 dB
+M5 carries 72.5 nA with gm5 = 1.37 uS, gmb5 = 0.470 uS and gds5 = 0.0240 uS, and M7 in triode at 29.4 mV has gds7 = 1.72 uS. Then
 
-Stage 2 has gmb2 = 16.6 uS and G1' = gds2 + gds4 = 1.48 + 0.81 = 2.28 uS, with alpha' = 3.46 / 29.4 = 0.118 and gds8 = 13.5 uS. Then beta' = 0.70, A2 = 24.1 or 27.6 dB, and the DC gain is 57.2 dB. The ac bench gives 56.70 dB at the same point (benches/time_ac.tcl). Both betas sit inside the target of 0.6 to 0.7.
+    alpha = (gmb5 - gds5) / (gm5 + gmb5 + gds5 + gds7) = 0.446 / 3.58 = 0.125
+    beta = alpha gds7 / G1 = 0.125 x 1.72 / 0.350 = 0.611
+    A1 = gmb1 / ((1 - beta) G1) = 4.06 / (0.389 x 0.350) = 29.8, or 29.5 dB
 
-Cc is 1.8 pF, so gmb1/(2 pi Cc) gives 362 kHz. C1 is about 0.5 pF, most of it the body capacitance of M2. The second pole gmb2 Cc / (C1 CL + Cc (C1 + CL)) lies at 384 kHz. Rc = 184 kOhm is three times 1/gmb2, which puts the zero in the left half-plane at 1/(Cc (Rc - 1/gmb2)) = 713 kHz, and leaves the pole 1/(Rc C1) near 1.7 MHz. With these, the gain crosses unity at 304 kHz with 65 degrees of phase margin. The ac bench gives 294 kHz and 70 degrees.
+Stage 2 has gmb2 = 18.1 uS and gds2 = 1.59 uS, with 3.10 uA in M2. Its loads have gds4 = 0.405 uS and gds4F = 0.477 uS, and the wells of M6b and MS2a add gwell' = 0.223 nS on outp, so
+
+    G1' = gds2 + gds4 + gds4F + gwell' = 1.59 + 0.405 + 0.477 + 0.000223 = 2.47 uS
+
+M6 carries 0.681 uA with gm6 = 12.5 uS, gmb6 = 4.18 uS and gds6 = 0.429 uS, and M8 in triode at 33.6 mV has gds8 = 14.3 uS. Then
+
+    alpha' = (gmb6 - gds6) / (gm6 + gmb6 + gds6 + gds8) = 3.75 / 31.5 = 0.119
+    beta' = alpha' gds8 / G1' = 0.119 x 14.3 / 2.47 = 0.692
+    A2 = gmb2 / ((1 - beta') G1') = 18.1 / (0.308 x 2.47) = 23.8, or 27.5 dB
+
+Both betas lie inside the target of 0.6 to 0.7. The DC gain is A1 A2 = 29.8 x 23.8 = 710, or 57.0 dB. benches/ac.sp gives 56.9 dB at the same point, with stage gains of -29.5 and -23.8.
+
+Sizing step
+-----------
+
+lathe-body size (lib/lathe/size.tcl) reads the targets of configs/modulator_integrator.tcl and the device tables, and writes build/integrator_ota/sizing.tcl and its report sizing.rst. The netlist and layout steps read the sizing from that file. `make` runs the tables, the sizing, the netlist, the layout and Magic in that order.
+
+Method
+~~~~~~
+
+The step evaluates a candidate at every kit section, temperature and supply of the configuration, 45 points, from the tables alone.
+
+- The gate of MB is solved for the 0.5 uA of ibias, and the loops' bias gate vbc from MRP against the mirror MRN.
+- Each stage is solved with its outputs and input bodies at vcm. Node x is where M7 and M5 carry the same current, node q is where the diodes take what both copies give, and the pfet gate is where the half balances, which is what the common-mode loop does. The currents with the gate at vss and at vdd are the two ends of the gate window. A stage whose pfets give more than its loads take with the gate at vdd, or less with the gate at vss, has a shut window, and the candidate is dropped.
+- The small-signal values at that point give alpha, beta, g_margin and the gain of each stage with the corrected expressions of the plan. G1 holds the output conductances of the input device and both loads, and the junction conductance of every well on the node.
+- (A.12) of the reference design is evaluated with the coefficients of its Table A1. C1 holds the drains on n1a, the gate-body and junction capacitances of every well on n1a, and the n-well to substrate capacitance of those wells from the area that Magic's generator draws (0.12 fF/um2, the figure of the kit's Magic technology file). The unity-gain frequency is found by bisection, and the phase is followed from 1 Hz in tenths of a decade.
+- Stage 2 is solved again with its outputs 100 mV either side of vcm. The servo of the bench moves the input bodies apart and the loop moves the gate. beta and g_margin of each half and the gain at the ends of the swing come from that point.
+- Each self-cascode device is shifted by three sigma of the kit's threshold mismatch, 10.9 mV um over the root of its gate area, in all four combinations of sign, and g_margin must stay positive with the largest negative conductance that results.
+- Cc is one MIM unit 30 um wide whose length sets the unity-gain frequency at the slowest point to the target, with the kit's capacitance of each section's corner. Rc is 1/gmb2 at tt, 27 C, 0.6 V as a length of res_xhigh_po at the kit's 2000 Ohm per square, without the end resistance of about 1.2 kOhm. The pole 1/(Rc C1) must lie above the unity-gain frequency at every point.
+- The area is that of the block's own floor plan (lathe::block::plan), which the layout step then draws.
+
+The grid of the search is m1 of 26, 30 or 34 fingers at L = 2 or 4 um, m3 of 6, 8 or 10 fingers, m2 of 56, 64 or 72 fingers at L = 1 um, and m4 of 60 to 100 fingers in steps of 10. The copies, their diodes and mirrors, the loops and the bias mirror keep the sizes of the mismatch design. The copies and the self-cascodes take the L of their stage's input. For each stage candidate the self-cascode fingers are solved for the beta target at tt, 27 C, 0.6 V, in even numbers because the layout draws each device in two halves. The pairs of stage candidates are judged in order of their greatest current, and the first that meets every row with the configuration's margins is kept. Of 18 stage-1 and 15 stage-2 candidates, 9 and 12 have an operating point at every point. The others shut their window or leave the tables.
+
+Junctions of the drawn devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables hold one finger with end diffusions on both sides. A drawn device shares its inner diffusions, and the gate edge takes up almost all of their perimeter. The kit's junction current is mostly sidewall current (jsws), so an inner finger has about an eighth of the junction conductance of the table's finger. The step scales the junction conductances and capacitances of each device by its diffusion geometry and the kit's jss, jsws, cjs, cjsws and cjswgs. With that, the predicted well conductance of M1a and MF1a at tt, 70 C, 0.65 V is 17.9 nS, against 18.4 nS of differential input conductance in the CI run of d8dbdff. Without it the prediction was 74 nS, and the predicted gain at 70 C fell up to 6 dB under the simulated one.
+
+Rc and the phase margin
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With Rc = 1/gmb2 the Miller zero moves to infinity. In a search with Rc at 1/gmb2 only, a unity-gain target of 230 kHz and stage-2 loads of up to 140 fingers, no candidate kept the phase margin with its margin at fs, 70 C. The best reached 54.6 degrees predicted against the 60 degrees that the margin asks. The step therefore raises Rc in whole multiples of 1/gmb2, from 1 to 4, until the phase margin holds and the pole of Rc stays above the unity-gain frequency. This moves the zero into the left half-plane, as the starting sizing did with Rc at about 3.6/gmb2.
+
+Targets and margins
+~~~~~~~~~~~~~~~~~~~
+
+The margins of the configuration cover what the tables' model leaves out, mostly the wiring of the extracted layout. They were chosen from the predictions for the starting sizing against the extracted figures of the CI run of d8dbdff at all 45 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Predicted less extracted, starting sizing
+     - Margin
+   * - gain_db
+     - -0.43 to +2.56 dB, and -0.33 dB at its worst point
+     - 0 dB
+   * - ugf_khz
+     - -14 to +17 %
+     - 40 kHz
+   * - phase_margin_deg
+     - +1.5 to +11.7 degrees
+     - 10 degrees
+   * - supply_current_ua
+     - -1.4 to +2.0 %
+     - 2 uA
+   * - area_um2
+     - 19,444 um2 planned, 19,322 um2 extracted
+     - 500 um2
+
+The gain is predicted low at its worst point, ff, 70 C, 0.55 V, so it keeps no margin. The beta target is 0.68. With 0.65 every candidate missed the gain at ff, 70 C, 0.55 V, the best by 0.05 dB.
+
+Result
+~~~~~~
+
+The step keeps the transistors of the starting sizing. Cc becomes one unit of 30 x 28.8 um and Rc is 3/gmb2, l = 29.01 um. Pairs with less current failed on the gain (44), on beta of either stage at fs, 70 C, 0.65 V (27), on the phase margin (5) or on the area (4). The binding row is the gain at ff, 70 C, 0.55 V, with 50.17 dB predicted. The report build/integrator_ota/sizing.rst gives the figures of every row and point, the gate windows and the candidates dropped.
+
+The table below sets the predicted figures (first) beside those of the extracted layout (second) at every point. The extracted figures come from `signoff run -j 7 signoff/integrator_ota.toml` on this sizing, the same build that CI makes, and the table was printed by benches/predicted.tcl from build/integrator_ota/sizing.tcl and that run's values.csv.
+
+.. list-table::
+   :header-rows: 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst predicted
+     - Worst extracted
+     - Predicted less extracted, over the 45 points
+   * - gain_db
+     - 50.17 dB at ff, 70 C, 0.55 V
+     - 50.50 dB at ff, 70 C, 0.55 V
+     - -0.44 to +2.56 dB
+   * - ugf_khz
+     - 240.3 kHz at ss, 70 C, 0.55 V
+     - 235.5 kHz at ss, 70 C, 0.55 V
+     - -8.0 to +16.9 %
+   * - phase_margin_deg
+     - 63.9 degrees at fs, 70 C, 0.6 V
+     - 55.9 degrees at fs, 70 C, 0.65 V
+     - -0.1 to +8.7 degrees
+   * - supply_current_ua
+     - 15.72 uA at sf, 70 C, 0.65 V
+     - 15.72 uA at sf, 70 C, 0.65 V
+     - -1.4 to +2.1 %
+   * - swing_gain_db
+     - 45.4 dB at ff, 70 C, 0.55 V
+     - 38.4 dB at fs, 70 C, 0.55 V
+     - +3.3 to +7.3 dB, against the worse of the two ends
+
+The model is optimistic on the phase margin and on the unity-gain frequency where the pfets are fast, which the margins of 10 degrees and 40 kHz cover, and on the gain at the ends of the swing, which it solves with the first stage at its balanced point. The area of the plan is 19,396 um2 against 19,275 um2 of the extracted bounding box.
+
+Every row of the specification that was met before is met with this sizing. The tightest are the mismatch rows mc_ugf_khz_cold_slow at 204.4 kHz and mc_phase_margin_deg_hot_fast at 51.1 degrees, against 232.4 kHz and 53.5 degrees with the starting sizing, because the smaller Rc lifts the gain less near the crossover. The step does not model the mismatch samples' unity-gain frequency and phase margin.
 
 Common-mode loops
 -----------------

@@ -19,12 +19,12 @@ First review
      - Every pfet took its current from a diode replica with the gate kept 100 mV from the rails, and no W/L fits both the slow cold and the fast hot corner.
      - blocks sign-off
      - The nfet loads and sinks mirror ibias, and each stage's common-mode loop drives its pfet gate over the whole supply. The window is measured with one-finger probes before sizing (doc/reports/pfet_window.rst), and the starting sizing puts each stage's current density inside it.
-     - tests/window.test runs the three corners at the length of M1 and prints the window. The rows supply_current_ua and ugf_khz run on the extracted layout at those corners. The solver's own window check comes with the solver (lathe-body:size).
+     - tests/window.test runs the three corners at the length of M1 and prints the window. The rows supply_current_ua and ugf_khz run on the extracted layout at those corners. lathe-body size also solves the window of both stages at every point and drops a candidate whose window is shut (the gate windows of build/integrator_ota/sizing.rst).
    * - 2
      - With M5's gate on vss, node x follows the whole pfet threshold spread, so a stage latches cold and loses gain hot.
      - blocks sign-off
      - M5 and M7 share their gate, and so do M6 and M8. At tt, 27 C and 0.6 V, M7 runs at 30 mV and M8 at 34 mV.
-     - The rows latch and gain_db on the extracted layout at tt, -30 C, 0.55 V and fs, 70 C, 0.65 V. The solver test that holds VSD7 against ngspice comes with the solver (lathe-body:size).
+     - The rows latch and gain_db on the extracted layout at tt, -30 C, 0.55 V and fs, 70 C, 0.65 V. tests/size.test holds the solver's VSD of M7 and M8 within 3 % of an ngspice operating point at tt, 27 C, 0.6 V.
    * - 3
      - The tables' 50 mV VDS grid and linear interpolation overstate gds7 by 1.64 times.
      - blocks the tool
@@ -44,7 +44,7 @@ First review
      - The stage-2 input bodies put the pole 1/(Rc C1) below the unity-gain frequency.
      - breaks phase_margin_deg
      - The starting sizing draws M2 at 25 nA per square, which keeps C1 near 0.5 pF. With Rc of 184 kOhm the pole lies near 1.7 MHz (doc/design.rst).
-     - phase_margin_deg on the extracted layout at 70 C, where the layout adds its wiring to C1. The fault cc_fifth cuts Cc to a fifth and must fail that row. The solver's check of the pole at every corner comes with the solver (lathe-body:size).
+     - phase_margin_deg on the extracted layout at 70 C, where the layout adds its wiring to C1. The fault cc_fifth cuts Cc to a fifth and must fail that row. lathe-body size checks the pole 1/(Rc C1) against the unity-gain frequency at every point (the row rc_pole_ratio of build/integrator_ota/sizing.rst).
    * - 7
      - A 160-sample mismatch fault on one core would run for 20 minutes alone.
      - threatens the CI limit

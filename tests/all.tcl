@@ -26,8 +26,14 @@ set passed 0
 set failed 0
 set unlisted {}
 
+# Every file starts at once, and the output is read in order. Each writes
+# under its own folder of build/tests.
+set channels {}
 foreach file [lsort [glob -nocomplain -directory $here *.test]] {
-    set channel [open "|[list [info nameofexecutable] $file] 2>@1" r]
+    lappend channels $file [open "|[list [info nameofexecutable] $file] 2>@1" r]
+}
+
+foreach {file channel} $channels {
     set output [read $channel]
     set status [catch {close $channel}]
     puts -nonewline $output

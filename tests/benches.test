@@ -904,7 +904,7 @@ proc branch_deck {netlist path} {
 }
 
 test ac-idd-real {supply current of the real OTA against its branch currents} -body {
-    set config [lathe::config::load [file join $root configs modulator_integrator.tcl]]
+    set config [lathe::config::load [file join $root tests cases starting_sizing.tcl]]
     set netlist [lindex [lathe::netlist::write $config [file join $build netlist]] 0]
     set deck [file join $build ac_branches.sp]
     set devices [branch_deck $netlist $deck]

@@ -7,16 +7,16 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require lathe
 
-set shipped [file join $root configs modulator_integrator.tcl]
+set starting [file join $root tests cases starting_sizing.tcl]
 set scratch [file join $root build tests layout]
 
-proc shipped {} {
-    global shipped
-    return [lathe::config::load $shipped]
+proc starting {} {
+    global starting
+    return [lathe::config::load $starting]
 }
 
 proc resized {role fingers l} {
-    set config [shipped]
+    set config [starting]
     dict set config sizing $role fingers $fingers
     dict set config sizing $role l $l
     return $config
@@ -77,7 +77,7 @@ proc draw_folder {name} {
 }
 
 test layout-1.1 {the script names every finger of each half as the schematic does} -body {
-    set config [shipped]
+    set config [starting]
     set text [lathe::layout::script $config]
     set result {}
     foreach pair [lathe::netlist::pair_cells] {
@@ -117,7 +117,7 @@ test layout-1.5.1 {a length one grid step under the minimum is refused, and the 
 } -result {{LATHE CONFIG sizing m2 l} planned}
 
 test layout-1.6 {fingers too narrow for three tracks are refused} -body {
-    set config [shipped]
+    set config [starting]
     dict set config finger_width_um 1
     refusal $config input_pair_1
 } -result {LATHE CONFIG finger_width_um}
@@ -125,7 +125,7 @@ test layout-1.6 {fingers too narrow for three tracks are refused} -body {
 # Three 0.26 um tracks, two 0.2 um gaps and two 0.05 um strip ends take 1.28 um
 test layout-1.6.1 {fingers of 1.28 um take three tracks, and fingers one grid step narrower do not} -body {
     lmap width {1.27 1.28} {
-        set config [shipped]
+        set config [starting]
         dict set config finger_width_um $width
         refusal $config input_pair_1
     }
@@ -144,7 +144,7 @@ test layout-1.7 {neighbouring wells keep nwell.2a apart and the ring clear of th
 } -result {1.270 0.200}
 
 test layout-1.8 {every source and drain strip of a half has its via on the right track} -body {
-    set plan [lathe::layout::plan [shipped] input_pair_1]
+    set plan [lathe::layout::plan [starting] input_pair_1]
     set strips {}
     foreach finger [dict get $plan fingers] {
         lassign $finger name source drain net
@@ -156,7 +156,7 @@ test layout-1.8 {every source and drain strip of a half has its via on the right
 } -result {drain_a drain_b}
 
 test layout-1.9 {each half's ring is strapped to its own well bar} -body {
-    set plan [lathe::layout::plan [shipped] input_pair_1]
+    set plan [lathe::layout::plan [starting] input_pair_1]
     set result {}
     foreach strap [dict get $plan straps] {
         lassign $strap instance net x1 y1 x2 y2
@@ -167,7 +167,7 @@ test layout-1.9 {each half's ring is strapped to its own well bar} -body {
 } -result {M1a_half1 well_a 1 M1b_half1 well_b 1 M1b_half2 well_b 1 M1a_half2 well_a 1}
 
 test layout-1.10 {ports are labelled in the schematic's order on metal} -body {
-    set text [body [lathe::layout::script [shipped]] input_pair_2]
+    set text [body [lathe::layout::script [starting]] input_pair_2]
     lmap line [calls $text pin] {lrange $line 1 4}
 } -result {{vdd 1 power m2} {vss 2 ground m1} {gate 3 signal m1} {well_a 4 signal m2} {well_b 5 signal m2} {drain_a 6 signal m2} {drain_b 7 signal m2}}
 
@@ -189,14 +189,14 @@ test layout-1.11 {every coordinate in the script lies on the 5 nm grid} -body {
 test layout-1.12 {the layout step writes draw.tcl into the cell's folder} -body {
     set build [file join $scratch write]
     file delete -force $build
-    set written [lathe::layout::write [shipped] $build]
+    set written [lathe::layout::write [starting] $build]
     list [file tail [file dirname [lindex $written 0]]] [file tail [lindex $written 0]] [file exists [lindex $written 0]]
 } -result {integrator_ota draw.tcl 1}
 
 test magic-1.1 {a failed Magic run fails} -body {
     set build [draw_folder failed]
     with_path [fake_magic failed {touch input_pair_1.gds input_pair_1.lef input_pair_2.gds input_pair_2.lef; exit 1}] {
-        catch {lathe::magic::draw [shipped] $build} message options
+        catch {lathe::magic::draw [starting] $build} message options
     }
     list [lrange [dict get $options -errorcode] 0 1] [string match "Magic failed*" $message]
 } -result {{LATHE MAGIC} 1}
@@ -206,7 +206,7 @@ test magic-1.2 {an error line in Magic's log fails} -body {
     set script {for f in input_pair_1.gds input_pair_1.lef input_pair_2.gds input_pair_2.lef; do echo x > $f; done
 echo 'Error parsing "draw.tcl": invalid command name "paint_box"'}
     with_path [fake_magic error_line $script] {
-        catch {lathe::magic::draw [shipped] $build} message options
+        catch {lathe::magic::draw [starting] $build} message options
     }
     list [lrange [dict get $options -errorcode] 0 1] [string match "Magic reported*paint_box*" $message]
 } -result {{LATHE MAGIC} 1}
@@ -215,7 +215,7 @@ test magic-1.3 {a missing output fails, and an old one does not count} -body {
     set build [draw_folder missing]
     lathe::write_file [file join $build integrator_ota input_pair_2.lef] "old\n"
     with_path [fake_magic missing {echo x > input_pair_1.gds; echo x > input_pair_1.lef; echo x > input_pair_2.gds}] {
-        catch {lathe::magic::draw [shipped] $build} message options
+        catch {lathe::magic::draw [starting] $build} message options
     }
     set code [dict get $options -errorcode]
     list [lrange $code 0 1] [lindex $code end] [file exists [file join $build integrator_ota input_pair_2.lef]]
@@ -224,7 +224,7 @@ test magic-1.3 {a missing output fails, and an old one does not count} -body {
 test magic-1.4 {the magic step needs draw.tcl} -body {
     set build [file join $scratch nothing]
     file delete -force $build
-    catch {lathe::magic::draw [shipped] $build} message options
+    catch {lathe::magic::draw [starting] $build} message options
     lrange [dict get $options -errorcode] 0 1
 } -result {LATHE FILE}
 
@@ -243,8 +243,8 @@ test magic-2.1 {batch Magic draws the pairs and both views of the block with the
 } -result {{input_pair_1.gds input_pair_1.lef input_pair_2.gds input_pair_2.lef integrator_ota.gds integrator_ota.lef integrator_ota_cm_open.gds integrator_ota_cm_open.lef} {vdd vss gate well_a well_b drain_a drain_b} {vdd vss inp inn outp outn vcm ibias}}
 
 
-test block-1.1 {every riser of the shipped block lies in its range, one pitch from the next in its row} -body {
-    set plan [lathe::block::plan [shipped]]
+test block-1.1 {every riser of the starting block lies in its range, one pitch from the next in its row} -body {
+    set plan [lathe::block::plan [starting]]
     set bad {}
     set rows [dict create]
     foreach riser [dict get $plan risers] {
@@ -275,8 +275,8 @@ test block-1.1 {every riser of the shipped block lies in its range, one pitch fr
     set bad
 } -result {}
 
-test block-1.2 {the shipped block fits the area of its configuration, and every port is a pin in order} -body {
-    set config [shipped]
+test block-1.2 {the starting block fits the area of its configuration, and every port is a pin in order} -body {
+    set config [starting]
     set plan [lathe::block::plan $config]
     list [expr {[lathe::block::area $plan] < [dict get $config area_max_um2]}] \
         [lmap label [dict get $plan labels] {expr {[lindex $label 1] ? [lindex $label 0] : [continue]}}]
@@ -288,19 +288,19 @@ test block-1.5 {the plan's area covers the drawn block, whose LEF gives its size
     if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lef -> width height]} {
         error "cells/integrator_ota.lef has no SIZE"
     }
-    set ratio [expr {[lathe::block::area [lathe::block::plan [shipped]]] / ($width * $height)}]
+    set ratio [expr {[lathe::block::area [lathe::block::plan [starting]]] / ($width * $height)}]
     list [expr {$ratio >= 1}] [expr {$ratio < 1.02}]
 } -result {1 1}
 
 test block-1.3 {the bench view brings both sides of each loop break out as pins} -body {
-    set plan [lathe::block::plan [shipped] 1]
+    set plan [lathe::block::plan [starting] 1]
     lmap label [dict get $plan labels] {expr {[lindex $label 1] > 8 ? [lindex $label 0] : [continue]}}
 } -result {err1 gate1 err2 gate2}
 
 test block-1.4 {each MN gate lies on the loop break in the bench view and on err in the block} -body {
     set gates {}
     foreach open {0 1} {
-        foreach item [dict get [lathe::block::plan [shipped] $open] items] {
+        foreach item [dict get [lathe::block::plan [starting] $open] items] {
             if {[string match MN* [dict get $item name]]} {
                 lappend gates [lindex [dict get $item nodes] 1]
             }
@@ -313,7 +313,7 @@ test block-1.4 {each MN gate lies on the loop break in the bench view and on err
 # measured on Magic's extraction of 2, 8 and 16 segments. The generator takes
 # segments on a 10 nm grid, which leaves up to 0.12 % on 48 segments.
 test block-2.1 {the snakes come out within 0.5 % of the sized length after extraction} -body {
-    set config [shipped]
+    set config [starting]
     lmap role {rc rm1} {
         set item [lathe::block::resistor $config $role X {a b vss}]
         set extracted [expr {[dict get $item segments] * [dict get $item length] + 1.2 + 0.13 * ([dict get $item segments] - 1)}]
@@ -322,20 +322,20 @@ test block-2.1 {the snakes come out within 0.5 % of the sized length after extra
 } -result {1 1}
 
 test block-2.2 {a resistor wider than the drawn 0.35 um is refused} -body {
-    set config [shipped]
+    set config [starting]
     dict set config sizing rc w 0.69
     catch {lathe::block::plan $config} message options
     list [lrange [dict get $options -errorcode] 0 1] [string match {*0.35 um*} $message]
 } -result {{LATHE CONFIG} 1}
 
 test block-2.3 {capacitors that do not fit over the stack are refused} -body {
-    set config [shipped]
+    set config [starting]
     dict set config sizing cc units 2
     catch {lathe::block::plan $config} message options
     list [lrange [dict get $options -errorcode] 0 1] [string match {*past the row width*} $message]
 } -result {{LATHE LAYOUT} 1}
 
-# The capacitors' right edge in the shipped plan, and the row width
+# The capacitors' right edge in the starting plan, and the row width
 proc capacitor_reach {config} {
     set plan [lathe::block::plan $config]
     set reach 0
@@ -349,7 +349,7 @@ proc capacitor_reach {config} {
 
 # Both halves of cc stand in the row, so a wider cc moves the reach twice as far
 test block-2.3.1 {capacitors that end just inside the row width are planned, and just past it refused} -body {
-    set config [shipped]
+    set config [starting]
     lassign [capacitor_reach $config] reach width
     set spare [expr {$width - $reach}]
     set result [expr {$spare > 0}]
@@ -371,7 +371,7 @@ test block-2.4 {a stack is split into pieces that differ by at most one finger} 
 } -result {{35 35 35 35} 30 {3 2 2}}
 
 proc stack_rows {roles} {
-    set config [shipped]
+    set config [starting]
     set width [dict get [lathe::block::plan $config] width]
     lmap group [lathe::block::stack $config 0 $width $roles] {
         lmap item [lindex $group 1] {dict get $item name}
@@ -387,7 +387,7 @@ test block-2.6 {pieces that do not fit one row take rows of their own, A B B A f
 } -result {M4a_piece1 M4Fa_piece1 M4b_piece1 M4Fb_piece1 M4b_piece2 M4Fb_piece2 M4a_piece2 M4Fa_piece2}
 
 test block-2.7 {the capacitors lie over the rows of a stack of two roles} -body {
-    set plan [lathe::block::plan [shipped]]
+    set plan [lathe::block::plan [starting]]
     set rows {}
     set caps {}
     foreach item [dict get $plan items] {

@@ -8,8 +8,8 @@ lappend auto_path [file join $root lib]
 package require lathe
 
 set cases [file join $root tests cases]
-set build [file join $root build]
-set shipped [file join $root configs modulator_integrator.tcl]
+set build [file join $root build tests netlist]
+set starting [file join $root tests cases starting_sizing.tcl]
 
 # A configuration file as a dict, without its comment lines
 proc entries {path} {
@@ -22,12 +22,12 @@ proc entries {path} {
     return [dict create {*}$body]
 }
 
-# A case is the shipped configuration with the entries of tests/cases/NAME.tcl
-# put over it, so that the cases follow the shipped roles. The entry remove
+# A case is the starting configuration with the entries of tests/cases/NAME.tcl
+# put over it, so that the cases follow the roles of the starting sizing. The entry remove
 # lists the paths to take out.
 proc case {name} {
-    global shipped cases build
-    set config [entries $shipped]
+    global starting cases build
+    set config [entries $starting]
     set change [entries [file join $cases $name.tcl]]
     if {[dict exists $change remove]} {
         foreach path [dict get $change remove] {
@@ -103,8 +103,8 @@ proc own_multipliers {texts} {
 }
 
 proc netlist {} {
-    global shipped build
-    set config [lathe::config::load $shipped]
+    global starting build
+    set config [lathe::config::load $starting]
     lathe::netlist::write $config $build
     return [lathe::read_file [file join $build [dict get $config name] [dict get $config name].spice]]
 }
@@ -159,7 +159,7 @@ test netlist-refuse-11 {a configuration that is not a Tcl dict is refused with i
 # the written netlist
 test netlist-file-1 {the first line names lathe-body and the configuration} -body {
     lindex [split [netlist] \n] 0
-} -result {* integrator_ota written by lathe-body from configuration modulator_integrator}
+} -result {* integrator_ota written by lathe-body from configuration starting_sizing}
 
 test netlist-file-2 {the ports come in the architecture's order} -body {
     regexp -inline -line {^\.subckt integrator_ota .*$} [netlist]
@@ -220,7 +220,7 @@ test netlist-feedforward {each replica has its stage's gate, L and bodies, and b
 } -result {1 1 {q1 q1 vss vss} 1 1 {q2 q2 vss vss} {q2 q2 vss vss}}
 
 test netlist-file-5 {no subcircuit of our own carries m=} -body {
-    set config [lathe::config::load $shipped]
+    set config [lathe::config::load $starting]
     set texts [lmap path [lathe::netlist::write $config $build] {lathe::read_file $path}]
     list [expr {[llength $texts] > 1}] [own_multipliers $texts]
 } -result {1 {}}
@@ -239,7 +239,7 @@ test netlist-file-6 {the m= scan finds an instance of our own subcircuit with m=
 # The bench view differs from the OTA in its name and its four added ports,
 # and in the gate of each finger of MN1 and MN2
 test netlist-open-view {the open-loop view moves only the gates of MN1 and MN2} -body {
-    set config [lathe::config::load $shipped]
+    set config [lathe::config::load $starting]
     set closed [split [lathe::netlist::ota $config] \n]
     set open [split [lathe::netlist::ota $config 1] \n]
     set gates {}
@@ -258,8 +258,8 @@ test netlist-open-view {the open-loop view moves only the gates of MN1 and MN2} 
     }
     list [expr {[llength $closed] == [llength $open]}] $other $gates \
         [regexp -inline -line {^\.subckt .*$} [join $open \n]]
-} -result [list 1 3 [list gate1 [dict get [lathe::config::load $shipped] sizing mn1 fingers] \
-    gate2 [dict get [lathe::config::load $shipped] sizing mn2 fingers]] \
+} -result [list 1 3 [list gate1 [dict get [lathe::config::load $starting] sizing mn1 fingers] \
+    gate2 [dict get [lathe::config::load $starting] sizing mn2 fingers]] \
     {{.subckt integrator_ota_cm_open vdd vss inp inn outp outn vcm ibias err1 gate1 err2 gate2}}]
 
 cleanupTests

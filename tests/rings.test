@@ -49,13 +49,13 @@ proc case {name} {
     return [file join [cases] $name.gds]
 }
 
-# Today's input pairs from the shipped configuration, drawn once
+# The input pairs of the starting sizing, drawn once
 proc real {cell} {
     global root scratch
     set build [file join $scratch real]
     set path [file join $build integrator_ota $cell.gds]
     if {![file exists $path]} {
-        set config [lathe::config::load [file join $root configs modulator_integrator.tcl]]
+        set config [lathe::config::load [file join $root tests cases starting_sizing.tcl]]
         lathe::layout::write $config $build
         lathe::magic::draw $config $build
     }

@@ -7,7 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require lathe
 
-set config [lathe::config::load [file join $root configs modulator_integrator.tcl]]
+set config [lathe::config::load [file join $root tests cases starting_sizing.tcl]]
 set build [file join $root build tests window]
 set cases [file join $root tests cases]
 set length [dict get $config sizing m1 l]

@@ -90,7 +90,7 @@ proc lathe::figures {text} {
 }
 
 proc lathe::steps {} {
-    return {tables netlist layout magic window run}
+    return {tables size netlist layout magic window run}
 }
 
 # Run one step. sections narrows the tables step to some kit sections.
@@ -98,13 +98,14 @@ proc lathe::run_step {step path build {sections {}}} {
     set config [lathe::config::load $path]
     switch -- $step {
         tables { set written [lathe::tables::write $config $build $sections] }
-        netlist { set written [lathe::netlist::write $config $build] }
-        layout { set written [lathe::layout::write $config $build] }
-        magic { set written [lathe::magic::draw $config $build] }
+        size { set written [lathe::size::write $config $build] }
+        netlist { set written [lathe::netlist::write [lathe::config::sized $config $build] $build] }
+        layout { set written [lathe::layout::write [lathe::config::sized $config $build] $build] }
+        magic { set written [lathe::magic::draw [lathe::config::sized $config $build] $build] }
         window { set written [lathe::window::study $config $build] }
         run {
             set written {}
-            foreach part {tables netlist layout magic} {
+            foreach part {tables size netlist layout magic} {
                 lappend written {*}[lathe::run_step $part $path $build]
             }
         }

@@ -20,7 +20,6 @@ namespace eval lathe::config {
         ibias_ua number
         finger_width_um number
         l_min_um number
-        sizing dict
     }
 }
 
@@ -29,15 +28,20 @@ proc lathe::config::is_number {value} {
     return [regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
-# Read a configuration file: one Tcl dict, where lines that start with # are comments
-proc lathe::config::load {path} {
-    set text [lathe::read_file $path]
+# The text of a file without the lines that start with #
+proc lathe::config::uncommented {path} {
     set body {}
-    foreach line [split $text \n] {
+    foreach line [split [lathe::read_file $path] \n] {
         if {[string index [string trimleft $line] 0] ne "#"} {
             append body $line \n
         }
     }
+    return $body
+}
+
+# Read a configuration file: one Tcl dict, where lines that start with # are comments
+proc lathe::config::load {path} {
+    set body [lathe::config::uncommented $path]
     if {[catch {dict size $body}]} {
         lathe::fail [list CONFIG $path] "$path is not a Tcl dict"
     }
@@ -51,14 +55,41 @@ proc lathe::config::check {config path} {
     variable required
     lathe::config::check_entries $config $required {} $path
     lathe::model_library [dict get $config kit]
-    dict for {role sizes} [dict get $config sizing] {
+    if {[dict exists $config sizing]} {
+        lathe::config::check_entries $config {sizing dict} {} $path
+        lathe::config::check_roles [dict get $config sizing] $path
+    }
+    return $config
+}
+
+# Every role of the circuit with its sizes
+proc lathe::config::check_roles {sizing path} {
+    dict for {role sizes} $sizing {
         lathe::config::check_sizing $role $sizes $path
     }
     foreach role [lathe::netlist::roles] {
-        if {![dict exists $config sizing $role]} {
+        if {![dict exists $sizing $role]} {
             lathe::fail [list CONFIG $path sizing $role] "$path: sizing has no entry '$role'"
         }
     }
+}
+
+# The configuration with the sizing that lathe-body size wrote into the build,
+# unless the configuration carries its own
+proc lathe::config::sized {config build} {
+    if {[dict exists $config sizing]} {
+        return $config
+    }
+    set path [file join $build [dict get $config name] sizing.tcl]
+    if {![file readable $path]} {
+        lathe::fail [list SIZING $path] "no sizing at $path: run the size step"
+    }
+    set sizing [dict get [lathe::size::read_sizing $path] sizing]
+    if {[catch {dict size $sizing}] || [dict size $sizing] == 0} {
+        lathe::fail [list SIZING $path] "$path holds no sizing"
+    }
+    lathe::config::check_roles $sizing $path
+    dict set config sizing $sizing
     return $config
 }
 

@@ -1,16 +1,16 @@
 # lathe-body
 
-lathe-body is a Tcl tool that sizes and draws a 0.6 V bulk-driven pseudo-differential OTA for the switched-capacitor integrators of a delta-sigma modulator, on SKY130 with nfet_01v8_lvt and pfet_01v8_lvt. From a configuration it writes the transistor netlist of the OTA and a Magic Tcl script that draws the whole block with the kit's device generators, and batch Magic turns that script into GDS and LEF. The design follows "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), and doc/design.rst describes it.
+lathe-body is a Tcl tool that sizes and draws a 0.6 V bulk-driven pseudo-differential OTA for the switched-capacitor integrators of a delta-sigma modulator, on SKY130 with nfet_01v8_lvt and pfet_01v8_lvt. From a configuration of targets it sweeps the devices into tables, solves the sizing of the OTA from them, and writes the transistor netlist and a Magic Tcl script that draws the whole block with the kit's device generators, and batch Magic turns that script into GDS and LEF. The design follows "A 0.4 V Bulk-Driven Amplifier for Low-Power Data Converter Applications" (Section 2.1 and Figure 1), and doc/design.rst describes it.
 
 ## Commands
 
 | Command | What it does |
 | --- | --- |
-| `make` | runs the main job on configs/modulator_integrator.tcl: the device tables, the netlist, the layout script, and the block's GDS and LEF from Magic, in build/ |
+| `make` | runs the main job on configs/modulator_integrator.tcl: the device tables, the sizing and its report (build/integrator_ota/sizing.tcl and sizing.rst), the netlist, the layout script, and the block's GDS and LEF from Magic, in build/ |
 | `make test` | runs every test (`tclsh tests/all.tcl`), which ends with `tests: N passed, N failed` |
 | `make check-rings` | checks in the built layout that a closed substrate ring surrounds each input pair, and prints a line for each pair |
 
-On a machine of this kind these commands need no other set-up. The steps can also be run one at a time, as `tclsh bin/lathe-body STEP configs/modulator_integrator.tcl` with STEP one of tables, netlist, layout, magic, window and run. `make -j 2 tables` builds the device tables of the five kit sections side by side.
+On a machine of this kind these commands need no other set-up. The steps can also be run one at a time, as `tclsh bin/lathe-body STEP configs/modulator_integrator.tcl` with STEP one of tables, size, netlist, layout, magic, window and run. `make -j 2 tables` builds the device tables of the five kit sections side by side.
 
 ## What the project needs
 
@@ -32,8 +32,8 @@ The sign-off is `signoff run signoff/integrator_ota.toml`, run on what `make` ha
 | --- | --- |
 | bin/lathe-body | the command |
 | lib/lathe/ | the Tcl package, one file for each step |
-| configs/ | one configuration for each block |
-| benches/ | the ngspice benches, the window probes and two study scripts that CI does not run (time_ac.tcl, stage1_sigma.tcl) |
+| configs/ | one configuration of targets for each block |
+| benches/ | the ngspice benches, the window probes and three study scripts that CI does not run (time_ac.tcl, stage1_sigma.tcl, and predicted.tcl, which sets the sizing step's predictions beside a sign-off run) |
 | cells/ | committed small views: the block's LEF, which the sign-off holds equal to the one just built |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | tcltest files, tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted bugs |
