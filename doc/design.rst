@@ -229,7 +229,7 @@ With Rc = 1/gmb2 the Miller zero moves to infinity. In a search with Rc at 1/gmb
 Targets and margins
 ~~~~~~~~~~~~~~~~~~~
 
-The margins of the configuration cover what the tables' model leaves out, mostly the wiring of the extracted layout. They were chosen from the predictions for the starting sizing against the extracted figures of the CI run of d8dbdff at all 45 points.
+The margins of the configuration cover what the tables' model leaves out, mostly the wiring of the extracted layout. They were chosen from the predictions for the starting sizing against the extracted figures of the CI run of d8dbdff at all 45 points, as `tclsh benches/predicted.tcl tests/cases/starting_sizing.tcl VALUES` prints them.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +260,7 @@ Result
 
 The step keeps the transistors of the starting sizing. Cc becomes one unit of 30 x 28.8 um and Rc is 3/gmb2, l = 29.01 um. Pairs with less current failed on the gain (44), on beta of either stage at fs, 70 C, 0.65 V (27), on the phase margin (5) or on the area (4). The binding row is the gain at ff, 70 C, 0.55 V, with 50.17 dB predicted. The report build/integrator_ota/sizing.rst gives the figures of every row and point, the gate windows and the candidates dropped.
 
-The table below sets the predicted figures (first) beside those of the extracted layout (second) at every point. The extracted figures come from `signoff run -j 7 signoff/integrator_ota.toml` on this sizing, the same build that CI makes, and the table was printed by benches/predicted.tcl from build/integrator_ota/sizing.tcl and that run's values.csv.
+The table below sets the predicted figures (first) beside those of the extracted layout (second) at every point. The extracted figures come from `signoff run -j 7 signoff/integrator_ota.toml` on this sizing, and the CI run of 60bc1c4 wrote the same values.csv. The table was printed by benches/predicted.tcl from build/integrator_ota/sizing.tcl and that values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +296,11 @@ The table below sets the predicted figures (first) beside those of the extracted
 The model is optimistic on the phase margin and on the unity-gain frequency where the pfets are fast, which the margins of 10 degrees and 40 kHz cover, and on the gain at the ends of the swing, which it solves with the first stage at its balanced point. The area of the plan is 19,396 um2 against 19,275 um2 of the extracted bounding box.
 
 Every row of the specification that was met before is met with this sizing. The tightest are the mismatch rows mc_ugf_khz_cold_slow at 204.4 kHz and mc_phase_margin_deg_hot_fast at 51.1 degrees, against 232.4 kHz and 53.5 degrees with the starting sizing, because the smaller Rc lifts the gain less near the crossover. The step does not model the mismatch samples' unity-gain frequency and phase margin.
+
+Run time
+~~~~~~~~
+
+The step took 78 s in the CI run of 60bc1c4 on two cores, and 80 s on one core of the same machine while that run used two others. It holds about 1.5 GB of memory, most of it the table blocks that it has read. Most of the time goes to the 33 stage candidates at 45 points each and to the pairs that reach (A.12). Each fault that patches lib/lathe/size.tcl runs the step again in its own copy of the project.
 
 Common-mode loops
 -----------------
@@ -1057,45 +1062,58 @@ A whole sign-off of the changed benches (`signoff run -j 6` on the extracted blo
 CI budget
 ---------
 
-CI runs on two cores. The figures below come from .ci/run on clean clones of main, held to two cores by taskset with an empty HOME on an otherwise quiet machine. The run of a9ec732 took 57 min 24 s and the run of 3d43ef9 37 min 43 s. Both ended SIGNOFF OPEN, with every failure on signoff/pending. The two ran on different machines, and the machine of a9ec732 is the slower one. There the run of aeb601f, with the old benches, took 68 min. The times of the first parts are read from the times of the files that each part wrote. The spec time is signoff's own, which overlaps the checks of the layout.
+CI runs on two cores. The figures below come from .ci/run on clean clones of main, held to two cores by taskset with an empty HOME on an otherwise quiet machine. The run of 3d43ef9 took 37 min 43 s on a faster machine. The runs of a9ec732 and 60bc1c4 took 57 min 24 s and 64 min 7 s on this one, whose speed varied by about 15 % between runs of the same work. All ended SIGNOFF OPEN, with every failure on signoff/pending. The times of the first parts are read from the times of the files that each part wrote. The spec time is signoff's own, which overlaps the checks of the layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Runs
+     - Runs in 60bc1c4
      - 3d43ef9
      - a9ec732
+     - 60bc1c4
    * - device tables (make -j 2 tables)
      - 5 sections
      - 1.0 min
      - 1.8 min
+     - 1.8 min
+   * - sizing step
+     - 33 stage candidates, 81 pairs judged
+     -
+     -
+     - 1.3 min
    * - netlist, layout script, Magic, and the guard-ring check
      - 3 Magic runs
      - 0.3 min
      - 0.4 min
+     - 0.4 min
    * - tests (make test)
-     - 133 cases, then 194
+     - 228 cases in seven files, side by side
      - 1.3 min
      - 2.8 min
+     - 1.8 min
    * - DRC, LVS, extraction and LEF of four cells
      - 4 cells
      - 1.2 min
      - 1.1 min
+     - 3.0 min
    * - spec rows on the extracted layout
      - 365 ac, 45 each of step, cm_loop, input_cm_loop and integrator
      - 27.6 min
      - 42.0 min
+     - 38.7 min
    * - faults, one core each
-     - cc_fifth runs 45 ac, the others Magic and LVS
+     - cc_fifth and doubled_cross_gain 45 ac each, doubled_cross_mc 40 ac, the others Magic and LVS
      - 7.5 min
      - 10.3 min
+     - 20.1 min
    * - total
      -
      - 37.7 min
      - 57.4 min
+     - 64.1 min
 
-On the slower machine the spec stage fell from 50.2 min for aeb601f to 42.0 min, because the operating points cost less (see Cost of the benches). The faults fell only from 11.4 to 10.3 min, because cc_fifth runs its 45 ac runs on one core while the other waits. make test also runs its six files one after another on one core. That leaves less than 3 minutes of the 60-minute limit on this machine for the sizing step's two faults, the prediction check and the later blocks. The run of 3d43ef9 left 22 minutes on its machine.
+The faults doubled the fault stage. Each of the three faults that patch lib/lathe/size.tcl runs the sizing step again in its copy and then its 40 or 45 ac runs, so the fault stage now holds about 130 ac runs. The test files now start at once, and the tests took 1.8 min in place of 2.8 min with 34 more cases. On this machine the run is 4 minutes over the 60-minute limit. The same d8dbdff that took 64 minutes here passed CI in 1,685 s on the CI machine, so this machine is about 2.3 times slower than that one.
 
 Input wells
 -----------

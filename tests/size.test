@@ -329,6 +329,13 @@ test size-order-5 {the unity-gain row, met by the choice of Cc, never binds} -bo
         [dict get [lathe::size::binding [list $gain $ugf]] name]
 } -result {gain_db gain_db}
 
+test size-order-6 {the report marks the least and the greatest of a column in either order} -body {
+    set entries [list {tt 27 0.55} {gain_db 50.2} {tt 27 0.65} {gain_db 58.1}]
+    set swapped [list {tt 27 0.65} {gain_db 58.1} {tt 27 0.55} {gain_db 50.2}]
+    list [lathe::size::marked $entries gain_db min] [lathe::size::marked $swapped gain_db min] \
+        [lathe::size::marked $entries gain_db max] [lathe::size::marked $swapped gain_db max]
+} -result {50.2 50.2 58.1 58.1}
+
 # The sizing file that the netlist and layout steps read
 
 # Roles whose sizes differ between two sizings, whatever the order of their keys

@@ -1161,8 +1161,8 @@ proc lathe::size::pair_sizing {first second} {
     return $sizing
 }
 
-# Cc for the unity-gain target at the slowest point, and Rc = 1/gmb2 at the
-# typical point, as lengths of one MIM unit and of res_xhigh_po
+# Cc for the unity-gain target at the slowest point, and Rc as a multiple of
+# 1/gmb2 at the typical point, as lengths of one MIM unit and of res_xhigh_po
 proc lathe::size::passives_for {config sizing pairs typical {multiple 1}} {
     set target [expr {([dict get $config ugf_min_khz] + [dict get $config margins ugf_khz]) * 1e3}]
     set kit [dict get $config kit]
@@ -1178,13 +1178,11 @@ proc lathe::size::passives_for {config sizing pairs typical {multiple 1}} {
     dict set sizing rc $rc
 
     # Cc from the least gmb1, then corrected by (A.12) at every point
-    set least {}
+    set entries {}
     foreach {where first second} $pairs {
-        set g [dict get $first signals gmb]
-        if {$least eq {} || $g < $least} {
-            set least $g
-        }
+        lappend entries $where [dict get $first signals gmb]
     }
+    lassign [worst $entries min] -> least
     set capacitance [expr {$least / (2 * acos(-1) * $target)}]
     set l [expr {min(30.0, max(2.0, $capacitance / ([dict get $typical_passives camimc] * $w)))}]
     for {set i 0} {$i < 6} {incr i} {
@@ -1490,7 +1488,7 @@ proc lathe::size::search {config build {given {}}} {
         dict lappend failures [dict get $failed name] [list [dict get $first choice] [dict get $second choice] $failed]
     }
 
-    # No pair met every row: name the row that stopped most of them, with the best figure
+    # No pair met every row: each row that stopped pairs, with its best figure
     set lines {}
     dict for {name entries} $failures {
         set best {}
@@ -1581,14 +1579,11 @@ proc lathe::size::read_sizing {path} {
 
 # Worst value of each column, marked in bold in the report
 proc lathe::size::marked {entries key kind} {
-    set best {}
+    set values {}
     foreach {where figures} $entries {
-        set value [dict get $figures $key]
-        if {$best eq {} || ($kind eq "min" ? $value < $best : $value > $best)} {
-            set best $value
-        }
+        lappend values $where [dict get $figures $key]
     }
-    return $best
+    return [lindex [worst $values $kind] 1]
 }
 
 proc lathe::size::cell {value best digits} {
