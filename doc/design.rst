@@ -211,7 +211,7 @@ The step evaluates a candidate at every kit section, temperature and supply of t
 - (A.12) of the reference design is evaluated with the coefficients of its Table A1. C1 holds the drains on n1a, the gate-body and junction capacitances of every well on n1a, and the n-well to substrate capacitance of those wells from the area that Magic's generator draws (0.12 fF/um2, the figure of the kit's Magic technology file). The unity-gain frequency is found by bisection, and the phase is followed from 1 Hz in tenths of a decade.
 - Stage 2 is solved again with its outputs 100 mV either side of vcm. The servo of the bench moves the input bodies apart and the loop moves the gate. beta and g_margin of each half and the gain at the ends of the swing come from that point.
 - Each self-cascode device is shifted by three sigma of the kit's threshold mismatch, 10.9 mV um over the root of its gate area, in all four combinations of sign, and g_margin must stay positive with the largest negative conductance that results.
-- Cc is one MIM unit 30 um wide whose length sets the unity-gain frequency at the slowest point to the target, with the kit's capacitance of each section's corner. Rc is 1/gmb2 at tt, 27 C, 0.6 V as a length of res_xhigh_po at the kit's 2000 Ohm per square, without the end resistance of about 1.2 kOhm. The pole 1/(Rc C1) must lie above the unity-gain frequency at every point.
+- Cc is one MIM unit 30 um wide whose length sets the unity-gain frequency at the slowest point to the target, with the kit's capacitance of each section's corner. Rc starts at 1/gmb2 at tt, 27 C, 0.6 V (see Rc and the phase margin), as a length of res_xhigh_po at the kit's 2000 Ohm per square, without the end resistance of about 1.2 kOhm. The pole 1/(Rc C1) must lie above the unity-gain frequency at every point.
 - The area is that of the block's own floor plan (lathe::block::plan), which the layout step then draws.
 
 The grid of the search is m1 of 26, 30 or 34 fingers at L = 2 or 4 um, m3 of 6, 8 or 10 fingers, m2 of 56, 64 or 72 fingers at L = 1 um, and m4 of 60 to 100 fingers in steps of 10. The copies, their diodes and mirrors, the loops and the bias mirror keep the sizes of the mismatch design. The copies and the self-cascodes take the L of their stage's input. For each stage candidate the self-cascode fingers are solved for the beta target at tt, 27 C, 0.6 V, in even numbers because the layout draws each device in two halves. The pairs of stage candidates are judged in order of their greatest current, and the first that meets every row with the configuration's margins is kept. Of 18 stage-1 and 15 stage-2 candidates, 9 and 12 have an operating point at every point. The others shut their window or leave the tables.
@@ -229,7 +229,7 @@ With Rc = 1/gmb2 the Miller zero moves to infinity. In a search with Rc at 1/gmb
 Targets and margins
 ~~~~~~~~~~~~~~~~~~~
 
-The margins of the configuration cover what the tables' model leaves out, mostly the wiring of the extracted layout. They were chosen from the predictions for the starting sizing against the extracted figures of the CI run of d8dbdff at all 45 points, as `tclsh benches/predicted.tcl tests/cases/starting_sizing.tcl VALUES` prints them.
+The margins of the configuration cover the differences between the tables' model and the extracted layout. They were chosen from the predictions for the starting sizing against the extracted figures of the CI run of d8dbdff at all 45 points, as `tclsh benches/predicted.tcl tests/cases/starting_sizing.tcl VALUES` prints them.
 
 .. list-table::
    :header-rows: 1
