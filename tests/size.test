@@ -379,7 +379,7 @@ test size-file-4 {the written sizing reads back whole, with its first line namin
         [sizes_differ [dict get [lathe::size::read_sizing $path] sizing] [dict get [verdict {56 1 60}] sizing]]
 } -result {1 {}}
 
-test size-mismatch-1 {three sigma of the self-cascode thresholds, by hand from the kit's 10.9 mV um} -body {
+test size-mismatch-1 {three sigma of the self-cascode thresholds, against 3 x 10.9 mV um over the root of the gate area} -body {
     set sizing [dict get [lathe::config::load [file join $cases starting_sizing.tcl]] sizing]
     set hand [expr {3 * 10.9e-3 / sqrt(6 * 2.0 * 2)}]
     lmap shift [lathe::size::shifts $sizing 1] {expr {abs($shift / $hand - 1) < 1e-9}}

@@ -1188,8 +1188,7 @@ proc lathe::size::passives_for {config sizing pairs typical {multiple 1}} {
     for {set i 0} {$i < 6} {incr i} {
         set l [expr {floor($l * 10 + 1e-9) / 10.0}]
         dict set sizing cc [dict create w $w l [format %.1f $l] units 1]
-        set responses [responses $config $sizing $pairs 0]
-        lassign [worst [concat {*}[lmap entry $responses {list [dict get $entry where] [dict get $entry ugf]}]] min] -> slowest
+        set slowest [slowest $config $sizing $pairs]
         if {$slowest >= $target && $slowest < $target * 1.01} {
             break
         }
@@ -1205,10 +1204,18 @@ proc lathe::size::passives_for {config sizing pairs typical {multiple 1}} {
     while {$slowest < $target && $l > 2} {
         set l [expr {$l - 0.1}]
         dict set sizing cc [dict create w $w l [format %.1f $l] units 1]
-        set responses [responses $config $sizing $pairs 0]
-        lassign [worst [concat {*}[lmap entry $responses {list [dict get $entry where] [dict get $entry ugf]}]] min] -> slowest
+        set slowest [slowest $config $sizing $pairs]
     }
     return [list $sizing [responses $config $sizing $pairs]]
+}
+
+# The least unity-gain frequency over the points
+proc lathe::size::slowest {config sizing pairs} {
+    set entries {}
+    foreach entry [responses $config $sizing $pairs 0] {
+        lappend entries [dict get $entry where] [dict get $entry ugf]
+    }
+    return [lindex [worst $entries min] 1]
 }
 
 # Unity-gain frequency, phase margin and the pole of Rc at every point
@@ -1218,8 +1225,7 @@ proc lathe::size::responses {config sizing pairs {phase 1}} {
         set model [model $config $sizing $first $second]
         lassign [response $model $phase] ugf pm
         set pole [expr {1 / (2 * acos(-1) * [dict get $model rc] * [dict get $model c1])}]
-        lappend result [dict create where $where ugf $ugf pm $pm pole $pole model $model \
-            figures [stage_figures $model]]
+        lappend result [dict create where $where ugf $ugf pm $pm pole $pole]
     }
     return $result
 }
