@@ -41,13 +41,13 @@ Ports
      - also the substrate
    * - inp, inn
      - input
-     - n-wells of the stage-1 input halves
+     - n-wells of the stage-1 input halves. Their common mode is vcm, which the integrator's sampling switches set. The figures hold there.
    * - outp, outn
      - output
      - stage-2 outputs, 5 pF each in the integrator. The integrator's swing is 100 mV on each output either side of vcm.
    * - vcm
      - input
-     - common-mode reference of both loops, vdd/2 in the benches. It also biases the wells of M7, M8 and the loop pfets, which draw forward-bias junction current from it.
+     - common-mode reference of both loops, vdd/2. It also biases the wells of M7, M8 and the loop pfets, which drive their forward-bias junction current into it, so the reference must sink that current.
    * - ibias
      - input
      - 0.5 uA into the pin from a source on the chip. The pin voltage stays at least 4 Vt below vdd at every corner, so that a pfet source has room to drive it.

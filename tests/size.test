@@ -379,6 +379,18 @@ test size-file-4 {the written sizing reads back whole, with its first line namin
         [sizes_differ [dict get [lathe::size::read_sizing $path] sizing] [dict get [verdict {56 1 60}] sizing]]
 } -result {1 {}}
 
+test size-file-5 {the report names the multiple of 1/gmb2 that the judge chose for Rc} -body {
+    set winner [verdict {56 1 60}]
+    set named {}
+    foreach multiple [list [dict get $winner rc_multiple] 2 3] {
+        dict set winner rc_multiple $multiple
+        set result [dict create winner $winner pairs 1 judged 1 failures {} dropped {}]
+        lappend named [lindex [regexp -inline {Rc is \d+/gmb2} [lathe::size::report $small $build $result 1]] 0]
+    }
+    set chosen [dict get [verdict {56 1 60}] rc_multiple]
+    list [expr {$chosen in {1 2 3 4}}] [expr {[lindex $named 0] eq "Rc is $chosen/gmb2"}] [lrange $named 1 end]
+} -result {1 1 {{Rc is 2/gmb2} {Rc is 3/gmb2}}}
+
 test size-mismatch-1 {three sigma of the self-cascode thresholds, against 3 x 10.9 mV um over the root of the gate area} -body {
     set sizing [dict get [lathe::config::load [file join $cases starting_sizing.tcl]] sizing]
     set hand [expr {3 * 10.9e-3 / sqrt(6 * 2.0 * 2)}]

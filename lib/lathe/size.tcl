@@ -1391,7 +1391,7 @@ proc lathe::size::judge {config build first second {given {}}} {
     }
 
     return [dict create rows $rows sizing $sizing responses $responses dc $dc currents $currents \
-        swing $swing area $area pairs $pairs]
+        swing $swing area $area pairs $pairs rc_multiple $multiple]
 }
 
 # A stage of a given sizing at every point, as a candidate of the search
@@ -1650,7 +1650,7 @@ proc lathe::size::report {config build result seconds} {
         lappend rows [list [string toupper $role] [lathe::netlist::role_kind $role] $size]
     }
     lappend text [lathe::window::list_table {Role Kind Size} $rows]
-    lappend text "" "The fingers of a role with halves are those of each half. Rc is 1/gmb2 at [where_text [typical $config]] in res_xhigh_po of the kit's sheet resistance, and Cc meets the unity-gain target with its margin at the slowest point."
+    lappend text "" "The fingers of a role with halves are those of each half. Rc is [dict get $winner rc_multiple]/gmb2 at [where_text [typical $config]] in res_xhigh_po of the kit's sheet resistance, the first multiple of 1/gmb2 tried that holds the phase margin with the pole of Rc above the unity-gain frequency. Cc meets the unity-gain target with its margin at the slowest point."
 
     # Rows and the binding one
     lappend text "" "Rows" "----" ""
