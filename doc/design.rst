@@ -260,10 +260,7 @@ Result
 
 The step keeps the transistors of the starting sizing. Cc becomes one unit of 30 x 28.8 um and Rc is 3/gmb2, l = 29.01 um. Pairs with less current failed on the gain (44), on beta of either stage at fs, 70 C, 0.65 V (27), on the phase margin (5) or on the area (4). The binding row is the gain at ff, 70 C, 0.55 V, with 50.17 dB predicted. The report build/integrator_ota/sizing.rst gives the figures of every row and point, the gate windows and the candidates dropped.
 
-The table below sets the predicted figures (first) beside those of the extracted layout (second) at every point. The extracted figures come from `signoff run -j 7 signoff/integrator_ota.toml` on this sizing, and the CI run of 60bc1c4 wrote the same values.csv. The table was printed by benches/predicted.tcl from build/integrator_ota/sizing.tcl and that values.csv.
-
-.. list-table::
-   :header-rows: 1
+The table below gives the worst predicted and the worst extracted figure of each row, and the spread of the predicted less the extracted figure over the 45 points. The extracted figures come from `signoff run -j 7 signoff/integrator_ota.toml` on this sizing, and the CI run of 60bc1c4 wrote the same values.csv. benches/predicted.tcl printed the spreads of the first four rows from build/integrator_ota/sizing.tcl and that values.csv, and it prints their figures at every point side by side as an rst table.
 
 .. list-table::
    :header-rows: 1
@@ -653,14 +650,14 @@ Magic's extraction reports the length of a res_xhigh_po snake as the drawn segme
 Figures of the extracted layout
 -------------------------------
 
-The figures of this block are those of `signoff run -j 8 signoff/integrator_ota.toml` on this layout (commit 3d43ef9), which CI repeats. The figures before this revision are those of the same command on the block of 0a93640, as the previous revision of this document gave them. The project's mismatch rows came with this revision, so their figures before it come from `signoff sim signoff/integrator_ota.toml ac` on the extracted block of 0a93640 with this revision's benches. Both runs use the locked corners, whose slow sections take the resistors and capacitors high and whose fast sections take them low. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at the points of the table in Mismatch. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV. The worst point is the one of this block. mc_cm_error_mv_cold_slow is met by 0.2 mV. In that sample, at sf, -30 C, 0.55 V, the stage-1 common mode sits 29.8 mV below vcm with a unity-gain frequency of 407 kHz, so the stage-1 current runs high, as it does where the copy is strong (doc/reports/mismatch_study.rst).
+The table gives the figures of the block that `make` builds now, with the sizing step's Cc and Rc, from `signoff run -j 6 signoff/integrator_ota.toml --only spec` on a clean clone of commit e053863, which CI repeats. The column before it gives those of the block of 0a93640 from the same command, as an earlier revision of this document gave them. The project's mismatch rows came later, with 3d43ef9, so their figures for 0a93640 come from `signoff sim signoff/integrator_ota.toml ac` on its extracted block with the benches of 3d43ef9. Both runs use the locked corners, whose slow sections take the resistors and capacitors high and whose fast sections take them low. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at the points of the table in Mismatch. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV. The worst point is the one of this block, and where every point ties it is the first that signoff names. The tightest rows are mc_ugf_khz_cold_slow, met by 4.4 kHz in sample 26 at ss, -30 C, 0.55 V, and mc_phase_margin_deg_hot_fast, met by 1.1 degrees in sample 32 at fs, 70 C, 0.65 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Before this revision
+     - Block of 0a93640
      - This block
      - Worst at
      - Status
@@ -673,13 +670,13 @@ The figures of this block are those of `signoff run -j 8 signoff/integrator_ota.
    * - ugf_khz
      - at least 200 kHz
      - 224 to 354
-     - 247.1 to 453.1
-     - fs, 70 C, 0.55 V
+     - 235.5 to 384.6
+     - ss, 70 C, 0.55 V
      - met
    * - phase_margin_deg
      - at least 50 deg
      - 53.7 to 74.2
-     - 57.8 to 76.7
+     - 55.9 to 76.4
      - fs, 70 C, 0.65 V
      - met
    * - supply_current_ua
@@ -692,79 +689,79 @@ The figures of this block are those of `signoff run -j 8 signoff/integrator_ota.
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, 70 C, 0.65 V
+     - tt, -30 C, 0.55 V
      - met
    * - mc_gain_db_cold_low
      - at least 40 dB
      - 50.2 to 53.8
-     - 51 to 53.4
-     - tt, -30 C, 0.55 V, sample 14
+     - 51.1 to 53.5
+     - tt, -30 C, 0.55 V, sample 36
      - met
    * - mc_gain_db_cold_high
      - at least 40 dB
      - 55.8 to 64.2
-     - 57.4 to 61.4
-     - tt, -30 C, 0.65 V, sample 20
+     - 57.7 to 62.6
+     - tt, -30 C, 0.65 V, sample 25
      - met
    * - mc_gain_db_hot_low
      - at least 40 dB
      - 48.6 to 52.2
-     - 50.3 to 52.2
-     - tt, 70 C, 0.55 V, sample 14
+     - 50.2 to 52.0
+     - tt, 70 C, 0.55 V, sample 36
      - met
    * - mc_gain_db_hot_high
      - at least 40 dB
      - 53.6 to 62.2
-     - 55.7 to 60.2
-     - tt, 70 C, 0.65 V, sample 20
+     - 56.0 to 60.9
+     - tt, 70 C, 0.65 V, sample 7
      - met
    * - mc_latch_cold_low
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, -30 C, 0.55 V, sample 9
+     - tt, -30 C, 0.55 V, sample 1
      - met
    * - mc_latch_cold_high
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, -30 C, 0.65 V, sample 9
+     - tt, -30 C, 0.65 V, sample 1
      - met
    * - mc_latch_hot_low
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, 70 C, 0.55 V, sample 9
+     - tt, 70 C, 0.55 V, sample 1
      - met
    * - mc_latch_hot_high
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, 70 C, 0.65 V, sample 9
+     - tt, 70 C, 0.65 V, sample 1
      - met
    * - area_um2
      - at most 20,000 um2
      - 19,204
-     - 19,322
+     - 19,275
      - bounding box
      - met
    * - noise_1k
      - no limit (nV/rtHz)
      - 246 to 336
      - 245.6 to 334.7
-     - sf, -30 C, 0.65 V
+     - fs, 70 C, 0.55 V
      - measured, no limit
    * - cmrr_1k
      - no limit (dB)
      - 34.3 to 81.7
-     - 36.3 to 84.9
-     - tt, -30 C, 0.55 V, sample 30
+     - 34.0 to 90.9
+     - tt, -30 C, 0.55 V, sample 27
      - measured, no limit
    * - slew
      - no limit (V/us)
      - 0.0853 to 0.143
-     - 0.101 to 0.174
-     - fs, -30 C, 0.55 V
+     - 0.0918 to 0.153
+     - ss, -30 C, 0.55 V
      - measured, no limit
    * - cm_error_mv
      - at most 30 mV
@@ -788,18 +785,18 @@ The figures of this block are those of `signoff run -j 8 signoff/integrator_ota.
      - at most 0
      - 0 to 0
      - 0 to 0
-     - tt, 70 C, 0.65 V, offset 100 mV
+     - tt, -30 C, 0.55 V, offset -100 mV
      - met
    * - cm_loop_pm_deg
      - at least 45 deg
      - 72.6 to 90.1
-     - 54 to 90.9
+     - 56.8 to 91.0
      - ss, -30 C, 0.65 V
      - met
    * - input_cm_margin_db
      - at least 6 dB
      - 9.69 to 19.2
-     - 10.5 to 20.4
+     - 10.4 to 21.2
      - sf, -30 C, 0.55 V
      - met
    * - ibias_headroom_mv
@@ -823,41 +820,41 @@ The figures of this block are those of `signoff run -j 8 signoff/integrator_ota.
    * - integrator_leak_ppm
      - at most 3,900 ppm
      - 24.9 to 351
-     - 29.2 to 521.9
+     - 29.2 to 521.8
      - ff, 70 C, 0.65 V
      - met
    * - mc_ugf_khz
      - at least 200 kHz
      - 202.6 to 419.3
-     - 234.1 to 507.8
-     - tt, 70 C, 0.55 V, sample 39
+     - 213.1 to 412.7
+     - tt, 70 C, 0.55 V, sample 30
      - met
    * - mc_cm_error_mv
      - at most 30 mV
      - 1.22 to 39
-     - 0.098 to 24.3
-     - tt, -30 C, 0.55 V, sample 8
+     - 0.796 to 21.1
+     - tt, -30 C, 0.55 V, sample 7
      - met
    * - mc_ugf_khz_cold_slow
      - at least 200 kHz
      - 187.1 to 334.6
-     - 232.4 to 439.0
-     - ss, -30 C, 0.55 V, sample 39
+     - 204.4 to 348.4
+     - ss, -30 C, 0.55 V, sample 26
      - met
    * - mc_cm_error_mv_cold_slow
      - at most 30 mV
      - 0.779 to 42.1
-     - 0.761 to 29.8
-     - sf, -30 C, 0.55 V, sample 22
+     - 2.23 to 23.7
+     - ss, -30 C, 0.55 V, sample 7
      - met
    * - mc_phase_margin_deg_hot_fast
      - at least 50 deg
      - 45.1 to 61.9
-     - 53.5 to 62.8
-     - fs, 70 C, 0.65 V, sample 10
+     - 51.1 to 60.2
+     - fs, 70 C, 0.65 V, sample 32
      - met
 
-The wiring adds capacitance but no resistance, so the DC figures do not move. On the block before this revision, `signoff sim signoff/integrator_ota.toml ac --schematic --samples 0` gave 244 kHz and 60.2 degrees at the worst points, so the wiring cost 8 % of the unity-gain frequency and 6.5 degrees of phase margin, because the wiring on n1a and n1b adds to C1. Cc of 30 x 28 um took that into account. On this block the larger Rc holds the unity-gain frequency 24 % above its limit (247.1 kHz at fs, 70 C, 0.55 V), and the supply current stays 37 % under its limit (15.7 uA at sf, 70 C, 0.65 V).
+The wiring adds capacitance but no resistance, so the DC figures do not move. On the block of 0a93640, `signoff sim signoff/integrator_ota.toml ac --schematic --samples 0` gave 244 kHz and 60.2 degrees at the worst points, so the wiring cost 8 % of the unity-gain frequency and 6.5 degrees of phase margin, because the wiring on n1a and n1b adds to C1. The starting sizing's Cc of 30 x 28 um took that into account. On this block the unity-gain frequency stays 18 % above its limit (235.5 kHz at ss, 70 C, 0.55 V), and the supply current stays 37 % under its limit (15.7 uA at sf, 70 C, 0.65 V).
 
 An earlier layout had the bottom plate of each CM on the node between CM and RM, over the wiring of the M4 rows. Its parasitic capacitance of about 100 fF formed a pole with RM's 1.47 MOhm near the loops' crossover, and the loops kept only 38.1 degrees at fs, -30 C, 0.65 V (a sign-off run on that layout with typical passives). Trial runs of the bench view with added capacitors at that point showed the loops to be most sensitive at err and at the node between CM and RM, and least at the pfet gate nodes and the outputs. RM now comes first from err and CM sits on the vss side, where its bottom plate is shorted, which gives the same network at err.
 
