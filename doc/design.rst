@@ -650,7 +650,7 @@ Magic's extraction reports the length of a res_xhigh_po snake as the drawn segme
 Figures of the extracted layout
 -------------------------------
 
-The table gives the figures of the block that `make` builds now, with the sizing step's Cc and Rc, from `signoff run -j 6 signoff/integrator_ota.toml --only spec` on a clean clone of commit e053863, which CI repeats. The column before it gives those of the block of 0a93640 from the same command, as an earlier revision of this document gave them. The project's mismatch rows came later, with 3d43ef9, so their figures for 0a93640 come from `signoff sim signoff/integrator_ota.toml ac` on its extracted block with the benches of 3d43ef9. Both runs use the locked corners, whose slow sections take the resistors and capacitors high and whose fast sections take them low. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at the points of the table in Mismatch. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV. The worst point is the one of this block, and where every point ties it is the first that signoff names. The tightest rows are mc_ugf_khz_cold_slow, met by 4.4 kHz in sample 26 at ss, -30 C, 0.55 V, and mc_phase_margin_deg_hot_fast, met by 1.1 degrees in sample 32 at fs, 70 C, 0.65 V.
+The table gives the figures of the block that `make` builds now, with the sizing step's Cc and Rc, from `signoff run -j 6 signoff/integrator_ota.toml --only spec` on a clean clone of commit e053863, which CI repeats. The column before it gives those of the block of 0a93640 from the same command, as an earlier revision of this document gave them. The project's mismatch rows came later, with 3d43ef9, so their figures for 0a93640 come from `signoff sim signoff/integrator_ota.toml ac` on its extracted block with the benches of 3d43ef9. Both runs use the locked corners, whose slow sections take the resistors and capacitors high and whose fast sections take them low. Each row runs at the five process corners, at -30, 27 and 70 C and at 0.55, 0.6 and 0.65 V, and the mismatch rows run 40 samples at the points of the table in Mismatch. The swing rows run at -30 and 70 C and at 0.55 and 0.65 V, with the outputs offset by -100 and +100 mV. The worst point is the one of this block, and where every point ties it is the first that signoff names. The tightest rows are mc_ugf_khz_cold_slow and mc_phase_margin_deg_hot_fast.
 
 .. list-table::
    :header-rows: 1

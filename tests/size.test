@@ -381,13 +381,13 @@ test size-file-4 {the written sizing reads back whole, with its first line namin
 
 test size-file-5 {the report names the multiple of 1/gmb2 that the judge chose for Rc} -body {
     set winner [verdict {56 1 60}]
+    set chosen [dict get $winner rc_multiple]
     set named {}
-    foreach multiple [list [dict get $winner rc_multiple] 2 3] {
+    foreach multiple [list $chosen 2 3] {
         dict set winner rc_multiple $multiple
         set result [dict create winner $winner pairs 1 judged 1 failures {} dropped {}]
         lappend named [lindex [regexp -inline {Rc is \d+/gmb2} [lathe::size::report $small $build $result 1]] 0]
     }
-    set chosen [dict get [verdict {56 1 60}] rc_multiple]
     list [expr {$chosen in {1 2 3 4}}] [expr {[lindex $named 0] eq "Rc is $chosen/gmb2"}] [lrange $named 1 end]
 } -result {1 1 {{Rc is 2/gmb2} {Rc is 3/gmb2}}}
 
